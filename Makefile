@@ -1,0 +1,37 @@
+# dualgain build, main job and tests
+
+PYTHON ?= python3
+CONFIGS := $(filter-out signoff/%.limits.toml signoff/wip_%.toml,$(wildcard signoff/*.toml))
+
+include mk/rtl.mk
+include mk/gmid.mk
+
+.PHONY: all frame test pytest signoff pending clean
+
+all: rtl gmid
+
+# one frame at tt, both CDS outputs and a plot
+frame: rtl
+	signoff sim signoff/dualgain.toml frame --corner tt
+	$(PYTHON) -m dualgain.plot build/signoff/dualgain.sim.frame/spec/frame/tt/frame.txt build/frame.png
+
+test: all pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; status=$$?; \
+	  cat build/$$(basename $$config .toml).signoff.log; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
+	  [ $$status -eq 0 ] || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,89 @@
+Trim capacitance at every code
+.param slot=0.4u cwire=0.2f
+
+* Count through the 32 codes, one code per slot
+Vt0 t0drv 0 PULSE(0 {vdd} {slot} 1n 1n {slot-1n} {2*slot})
+Vt1 t1drv 0 PULSE(0 {vdd} {2*slot} 1n 1n {2*slot-1n} {4*slot})
+Vt2 t2drv 0 PULSE(0 {vdd} {4*slot} 1n 1n {4*slot-1n} {8*slot})
+Vt3 t3drv 0 PULSE(0 {vdd} {8*slot} 1n 1n {8*slot-1n} {16*slot})
+Vt4 t4drv 0 PULSE(0 {vdd} {16*slot} 1n 1n {16*slot-1n} {32*slot})
+Rt0 t0drv t0 1k
+Rt1 t1drv t1 1k
+Rt2 t2drv t2 1k
+Rt3 t3drv t3 1k
+Rt4 t4drv t4 1k
+
+* Reset the plates after each code change, with hdr at vdd
+Vrst rstdrv 0 PULSE(0 {vdd} 20n 1n 1n 100n {slot})
+Rrst rstdrv rst 1k
+
+* Step hdr down by 1 V after reset and back up before the next code
+Vhdr hdrdrv 0 PULSE({vdd} {vdd-1} 200n 20n 20n 140n {slot})
+Rhdr hdrdrv hdr 100
+
+Vdd vdd 0 {vdd}
+Xdut hdr t0 t1 t2 t3 t4 rst vdd 0 dg_trim
+
+* Add the estimated wiring of each bottom plate
+Cw0 xdut.plate0 0 {cwire}
+Cw1 xdut.plate1 0 {cwire}
+Cw2 xdut.plate2 0 {cwire}
+Cw3 xdut.plate3 0 {cwire}
+Cw4 xdut.plate4 0 {cwire}
+Cwt0 xdut.twin0 0 {cwire}
+Cwt1 xdut.twin1 0 {cwire}
+Cwt2 xdut.twin2 0 {cwire}
+Cwt3 xdut.twin3 0 {cwire}
+Cwt4 xdut.twin4 0 {cwire}
+
+.control
+save i(vhdr) v(xdut.plate0) v(xdut.plate1) v(xdut.plate2) v(xdut.plate3) v(xdut.plate4)
++ v(xdut.twin0) v(xdut.twin1) v(xdut.twin2) v(xdut.twin3) v(xdut.twin4)
+tran 1n 12.8u 0 5n
+
+* Take each code's capacitance from the charge drawn by the 1 V step
+let slot = 0.4u
+let ctrim = vector(32)
+let plate_low = 2
+let code = 0
+while code < 32
+  let t_from = code*slot + 190n
+  let t_to = code*slot + 350n
+  meas tran charge integ i(vhdr) from=$&t_from to=$&t_to > /dev/null
+  let ctrim[code] = charge/1
+  let cfemto = 1e15*charge
+  let bit = 0
+  while bit < 5
+    let weight = 2^bit
+    let set = floor(code/weight) - 2*floor(code/(2*weight))
+    if set > 0.5
+      meas tran low min v(xdut.twin$&bit) from=$&t_from to=$&t_to > /dev/null
+    else
+      meas tran low min v(xdut.plate$&bit) from=$&t_from to=$&t_to > /dev/null
+    end
+    if low < plate_low
+      let plate_low = low
+    end
+    let bit = bit + 1
+  end
+  echo "code $&code: $&cfemto fF"
+  let code = code + 1
+end
+
+* Express the steps in percent of 114 fF
+let steps = 100*(ctrim[1,31] - ctrim[0,30])/114f
+let lsb = 1e15*(ctrim[31] - ctrim[0])/31
+let step_min = vecmin(steps)
+let step_max = vecmax(steps)
+let span = 100*(ctrim[31] - ctrim[0])/114f
+let c0 = 1e15*ctrim[0]
+let c16 = 1e15*ctrim[16]
+echo "lsb_ff = $&lsb"
+echo "step_min_pct = $&step_min"
+echo "step_max_pct = $&step_max"
+echo "span_pct = $&span"
+echo "c0_ff = $&c0"
+echo "c16_ff = $&c16"
+echo "plate_min_v = $&plate_low"
+.endc
+.end

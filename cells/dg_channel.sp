@@ -1,0 +1,25 @@
+* dg_channel one readout channel
+
+.subckt dg_channel sn out vref vb rst hdr_on s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls
++ az rd_h rd_l t0 t1 t2 t3 t4 vdd vss
+
+Xpixel sn hdr col rst hdr_on vdd vss dg_pixel
+Xtrim hdr t0 t1 t2 t3 t4 rst vdd vss dg_trim
+Xcolbias col vbcol vss dg_colbias
+Xsh col x out vb s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls rd_h rd_l vdd vss dg_sh
+Xcds x out vref az vbn vbp vcn vcp vdd vss dg_cds
+Xbias vbn vbp vcn vcp vbcol vdd vss dg_bias
+
+* estimated wire loads until the core is drawn
+Cw_sn sn vss 0.2f
+Cw_hdr hdr vss 1f
+Cw_col col vss 20f
+Cw_x x vss 5f
+Cw_out out vss 10f
+Cw_vbcol vbcol vss 5f
+Cw_vbn vbn vss 5f
+Cw_vbp vbp vss 5f
+Cw_vcn vcn vss 5f
+Cw_vcp vcp vss 5f
+
+.ends dg_channel

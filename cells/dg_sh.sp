@@ -1,0 +1,45 @@
+* dg_sh sample-and-hold bank
+
+* switch driver
+.subckt dg_sh_drv in on onb vdd vss
+* min inverters, a few fF of gate load on the sequencer line
+XMN1 onb in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1 onb in vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN2 on onb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 on onb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends dg_sh_drv
+
+* transmission gate
+.subckt dg_sh_tg a b on onb vdd vss
+* under 10 kohm over 0.15 to 1.6 V, with a channel charge under 1 fC
+XMN a on b vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends dg_sh_tg
+
+* one hold capacitor
+.subckt dg_sh_cell col top bot vb s b vdd vss
+Xds s son sonb vdd vss dg_sh_drv
+Xdb b bon bonb vdd vss dg_sh_drv
+Xts col top son sonb vdd vss dg_sh_tg
+* bottom plate sits at 0.35 V, so an nfet alone passes it
+XMB bot bon vb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 0.5 pF: kT/C of 91 uV and a read stack of 0.25 pF
+XC top bot sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
+.ends dg_sh_cell
+
+* one read pair, reset on the x side and signal on the out side
+.subckt dg_sh_read x out rtop rbot stop sbot rd vdd vss
+Xdr rd ron ronb vdd vss dg_sh_drv
+Xtx rtop x ron ronb vdd vss dg_sh_tg
+Xtm rbot sbot ron ronb vdd vss dg_sh_tg
+Xto stop out ron ronb vdd vss dg_sh_tg
+.ends dg_sh_read
+
+.subckt dg_sh col x out vb s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls rd_h rd_l vdd vss
+Xlr col lr_top lr_bot vb s_lr b_lr vdd vss dg_sh_cell
+Xhr col hr_top hr_bot vb s_hr b_hr vdd vss dg_sh_cell
+Xhs col hs_top hs_bot vb s_hs b_hs vdd vss dg_sh_cell
+Xls col ls_top ls_bot vb s_ls b_ls vdd vss dg_sh_cell
+Xrh x out hr_top hr_bot hs_top hs_bot rd_h vdd vss dg_sh_read
+Xrl x out lr_top lr_bot ls_top ls_bot rd_l vdd vss dg_sh_read
+.ends dg_sh

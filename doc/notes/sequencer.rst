@@ -1,0 +1,168 @@
+Frame sequencer
+===============
+
+The sequencer (``rtl/dg_seq.sv``) is a frame counter and a decoder clocked at 10 MHz, so one
+tick is 100 ns. A rising edge on ``start`` while the sequencer is idle launches a frame of 113
+ticks (11.3 us). The decoder looks at the next counter value, and every output is a flip-flop,
+so the outputs change only on the clock edge and never glitch. After the last tick the
+sequencer returns to idle and waits for the next start edge. The step lengths and the pulse
+lengths inside the steps are localparams in ticks at the top of the module.
+
+Ports
+-----
+
+All outputs are active high.
+
+========== ====== ================================================================
+Port       Dir    Function
+========== ====== ================================================================
+clk        in     10 MHz clock
+reset_n    in     asynchronous reset into idle, active low
+start      in     synchronous, its rising edge starts a frame
+rst        out    pixel reset
+hdr        out    HDR gate joined to the storage node
+tx         out    photodiode transfer
+s_lr       out    top-plate switch of C_LR (s_hr, s_hs and s_ls likewise)
+b_lr       out    bottom-plate switch of C_LR to vb (b_hr, b_hs and b_ls likewise)
+az         out    OTA autozero
+rd_h       out    read the HG pair
+rd_l       out    read the LG pair
+valid_h    out    HG result settled, sample ``out`` on the falling edge
+valid_l    out    LG result settled, sample ``out`` on the falling edge
+========== ====== ================================================================
+
+In idle, and while ``reset_n`` is low, ``rst``, ``hdr`` and ``az`` are asserted and every other
+output is low. A start edge that arrives during a frame is ignored. A start that is still high
+when the frame ends does not launch another frame, because only a rising edge counts.
+
+Steps
+-----
+
+Tick 0 is the clock edge that sees the start edge. An output listed at tick *k* changes on the
+clock edge *k* ticks later.
+
+==== ============ ================================================ ====================
+Step Ticks        Action                                           Sample
+==== ============ ================================================ ====================
+1    0 to 10      rst and hdr asserted, SN and HDR reset to vdd
+2    10 to 20     rst released                                     LG reset on C_LR
+3    20 to 30     hdr released, SN alone                           HG reset on C_HR
+4    30 to 45     first tx pulse                                   HG signal on C_HS
+5    45 to 63     hdr asserted, second tx pulse                    LG signal on C_LS
+6    63 to 113    rst asserted, az, rd_h, az, rd_l
+==== ============ ================================================ ====================
+
+The edges of every output are listed below. A pair *a* to *b* means asserted at tick *a* and
+released at tick *b*.
+
+========= =================================================
+Signal    Asserted
+========= =================================================
+rst       idle to 10, 63 to idle
+hdr       idle to 20, 45 to idle
+tx        30 to 35, 46 to 51
+b_lr      11 to 18
+s_lr      12 to 19
+b_hr      21 to 28
+s_hr      22 to 29
+b_hs      36 to 43
+s_hs      37 to 44
+b_ls      52 to 61
+s_ls      53 to 62
+az        idle to 73, 89 to 95, 111 to idle
+rd_h      74 to 88
+valid_h   85 to 87
+rd_l      96 to 110
+valid_l   107 to 109
+========= =================================================
+
+Every bottom-plate switch opens one tick before its top-plate switch, and every top-plate switch
+opens one tick before the event that starts the next step. The column settles for 0.8 us
+after the rst release, the hdr release and the first tx fall, and for 1.0 us after the second
+tx fall, before the bottom plate opens. Each tx pulse is 0.5 us long. The second tx pulse
+begins one tick after hdr is joined. ``az`` stays asserted through the sampling steps, is
+released one tick before each read and returns one tick after it. ``valid_h`` and ``valid_l``
+fall one tick before their read switch opens, so ``out`` is sampled 1.3 us after the pair is
+switched in and while the loop is still closed.
+
+Co-simulation drive
+-------------------
+
+Whole-channel testbenches run the sequencer in ngspice through d_cosim with Icarus. The
+wrapper ``bench/dg_seq_cosim.sv`` gives d_cosim one input vector (clk, reset_n, start) and one
+output vector of the 16 outputs. Build it from the project root with::
+
+    make rtl
+
+which compiles ``build/rtl/dg_seq_cosim.vvp`` with ``iverilog -g2012``. The drive is a plain
+include with its instances and models at the top level. Include it in your testbench and set
+the two start parameters::
+
+    .param seq_start=0.3u seq_period=12u
+    .include bench/seq_drive.inc
+
+The drive contains the following parts:
+
+* a 10 MHz clock with 2 ns edges, rising at 50 ns plus whole periods
+* ``reset_n`` held low for the first 100 ns
+* 200 ns start pulses at ``seq_start`` and every ``seq_period`` after it
+* adc_bridge inputs with both thresholds at vdd/2
+* dac_bridge outputs from 0 to vdd with 1.5 ns edges, each followed by 1 kohm onto the nodes
+  ``rst hdr tx s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls az rd_h rd_l valid_h valid_l``
+
+Each output node reaches the block's own switch driver, so you connect these nodes to the
+channel's ports. Choose ``seq_start`` and ``seq_period`` as whole multiples of 100 ns, so that
+every start edge falls midway between two clock edges. The first start must come at 0.2 us
+or later, after reset. For back-to-back frames ``seq_period`` must be at least 11.4 us, and
+12 us leaves a margin. A start that comes sooner falls inside the running frame and is ignored. For a single
+frame, make ``seq_period`` longer than the transient. The output edges lag the clock edge by
+about 2 ns (the d_cosim delay of 1 ns and half the bridge edge).
+
+Note the following limits of d_cosim with Icarus in ngspice 45:
+
+* Icarus cannot be restarted in the same ngspice process. A second ``tran``, with or without
+  ``reset`` or ``alterparam``, finds no ports and leaves every output at zero. A deck that
+  includes the drive must run exactly one transient, with all its frames in it. A procedure
+  that needs several runs must start a new ngspice process for each.
+* d_cosim sets every output to zero until the logic first runs. The wrapper passes ``rst``,
+  ``hdr`` and ``az`` inverted and the drive inverts them back, so the operating point already
+  sees the idle state.
+* With any XSPICE device in the circuit ngspice lowers ``trtol`` from 7 to 1 for the whole
+  circuit. ``set xtrtol=7`` in the control section keeps the usual value.
+* The co-simulation costs about 45 us of CPU time for every accepted analog time point,
+  measured over 26 500 points.
+
+Verification
+------------
+
+The RTL compiles with ``iverilog -g2012 -Wall`` and passes ``verilator --lint-only -Wall``
+with no warnings. Yosys (``read_slang``, then ``synth``) maps it to 25 flip-flops with
+asynchronous reset.
+
+The testbench ``bench/seqdemo.sp`` loads every output node with a cap_mim_m3_1 of about 4.5 fF
+and runs one frame from a start at 0.3 us. Further starts at 5.3 and 10.3 us fall inside the
+frame. It prints the following figures:
+
+============== ======================================================== ========
+Figure         Meaning                                                  tt
+============== ======================================================== ========
+frame_us       from the start to the fall of valid_l                    10.953
+edges_rd_h     rising edges of rd_h in the run                          1
+frames         rising edges of valid_l in the run                       1
+overlap_ns     time that a forbidden pair is closed together, plus any  0
+               time a bottom plate stays closed after its top plate
+bs_gap_ns      shortest delay from a bottom-plate to its top-plate      100
+               opening
+============== ======================================================== ========
+
+The forbidden pairs are any two top-plate switches (col), any two bottom-plate switches (vb),
+``rd_h`` with ``rd_l``, ``az`` with either read switch, a sample or bottom-plate switch with the read
+switch of its own pair, and ``rst`` with ``tx``. The figures are the same at ss and ff. Run it with
+``make rtl`` and then ``signoff sim`` on a configuration that lists the seqdemo testbench.
+The run takes 1.0 to 1.5 s of CPU time (user and system), most of it in the co-simulation.
+
+Copies of the testbench with plain 5 fF capacitors were run in ngspice outside signoff. With
+a copy of the RTL whose ``b_lr`` opened two ticks late, such a copy printed
+``overlap_ns = 100`` and ``bs_gap_ns = -100``. With ``s_hr`` closing four ticks early it
+printed ``overlap_ns = 100``. With a 24 us transient it ran two frames (``frames = 2``) at
+``seq_period=11.4u`` and one at ``seq_period=11.3u``.

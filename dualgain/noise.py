@@ -1,0 +1,145 @@
+"""High-gain read noise estimate"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import fit, frame, spice
+
+BOLTZMANN = 1.380649e-23
+CDS_TIME = 1.5e-6
+READ_TIME = 1.4e-6
+GAIN_PACKETS = (0, 10000)
+
+
+def cds_weight(frequency, interval):
+    """Return the power weight of a difference of two samples taken an interval apart."""
+    return 2.0 * (1.0 - math.cos(2.0 * math.pi * frequency * interval))
+
+
+def integrate(rows, interval=None, scale=1.0):
+    """Integrate a spectral density (frequency, V/rtHz) by trapezoids, with CDS weighting if given."""
+    if len(rows) < 2:
+        raise fit.FitError("a spectrum needs two or more points")
+    total = 0.0
+    for (f0, s0), (f1, s1) in zip(rows, rows[1:]):
+        if f1 <= f0:
+            raise fit.FitError("spectrum frequencies are not rising")
+        p0, p1 = s0 * s0, s1 * s1
+        if interval is not None:
+            p0 *= scale * cds_weight(f0, interval)
+            p1 *= scale * cds_weight(f1, interval)
+        total += 0.5 * (p0 + p1) * (f1 - f0)
+    return total
+
+
+def mim_parameters(header):
+    """Return the MIM area capacitance and width offset of the corner that the header loads."""
+    text = Path(header).read_text()
+    match = re.search(r"(\S*parameters_cap_\w+\.spice)", text)
+    if not match:
+        raise spice.SimulationError("header names no capacitor parameter file")
+    params = Path(match.group(1)).read_text()
+    values = {}
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        found = re.search(rf"\.param\s+{name}\s*=\s*\{{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}}", params)
+        if not found:
+            raise spice.SimulationError(f"{name} not found in {match.group(1)}")
+        values[name] = float(found.group(1)) + float(found.group(2))
+    return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
+
+
+def hold_capacitance(netlist, header):
+    """Return the hold capacitance of dg_sh from its MIM instance in the netlist."""
+    text = Path(netlist).read_text()
+    block = re.search(r"\.subckt\s+dg_sh_cell\b(.*?)\.ends", text, re.S | re.I)
+    if not block:
+        raise spice.SimulationError("netlist has no dg_sh_cell")
+    device = re.search(r"cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)", block.group(1), re.I)
+    if not device:
+        raise spice.SimulationError("dg_sh_cell has no cap_mim_m3_1")
+    area, offset = mim_parameters(header)
+    width, length = float(device.group(1)), float(device.group(2))
+    return area * (width + offset) * (length + offset)
+
+
+PROBES = {"track": "v(xdut.col)", "az": "v(out)", "read": "v(out)"}
+TRANSFER = "mag((v(xdut.xsh.hr_top) - v(xdut.xsh.hr_bot)) / v(xdut.col))"
+
+
+def noise_deck(header, netlist, phase):
+    """Return a .noise deck of the channel held in one phase by static controls."""
+    lines = [f"* dualgain noise, {phase} phase", header, f".include {netlist}",
+             spice.inline(spice.ROOT / "bench/noise_tb.inc"),
+             spice.inline(spice.ROOT / f"bench/noise_{phase}.inc"),
+             ".control", "set noaskquit", "op",
+             f"noise {PROBES[phase]} vsn dec 20 10 1g",
+             "setplot noise1",
+             "wrdata spectrum.txt onoise_spectrum"]
+    if phase == "track":
+        lines += ["ac dec 20 10 1g", f"let transfer = {TRANSFER}", "wrdata transfer.txt transfer"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def spectrum(header, netlist, phase, folder):
+    """Return the output noise density of one phase; in track, as it reaches the hold capacitor."""
+    spice.run(noise_deck(header, netlist, phase), folder / phase, f"noise_{phase}")
+    rows = spice.table(folder / phase / "spectrum.txt", 2)
+    if phase != "track":
+        return [(row[0], row[1]) for row in rows]
+    transfer = spice.table(folder / phase / "transfer.txt", 2)
+    if len(transfer) != len(rows) or any(abs(a[0] / b[0] - 1) > 1e-6 for a, b in zip(rows, transfer)):
+        raise spice.SimulationError("noise and transfer frequencies differ")
+    return [(row[0], row[1] * gain[1]) for row, gain in zip(rows, transfer)]
+
+
+def main():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+    try:
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise spice.SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        header_path = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        header = Path(header_path).read_text()
+
+        # follower, sink and bias through the sampling switch, two samples
+        track = integrate(spectrum(header, netlist, "track", folder), CDS_TIME)
+        print(f"column noise sampled twice: {math.sqrt(track) * 1e6:.1f} uV", flush=True)
+
+        # amplifier at az and read
+        autozero = integrate(spectrum(header, netlist, "az", folder), READ_TIME, 0.5)
+        read = integrate(spectrum(header, netlist, "read", folder), READ_TIME, 0.5)
+        print(f"az sample on x: {math.sqrt(autozero) * 1e6:.1f} uV, "
+              f"read: {math.sqrt(read) * 1e6:.1f} uV", flush=True)
+
+        # kT/C of the two HG hold capacitors
+        hold = hold_capacitance(netlist, header_path)
+        sampling = 2.0 * BOLTZMANN * kelvin / hold
+        print(f"kT/C of two {hold * 1e15:.0f} fF samples: {math.sqrt(sampling) * 1e6:.1f} uV", flush=True)
+
+        # HG gain at out from a transient
+        high, _ = frame.run(header, netlist, GAIN_PACKETS, 16, folder, "noise_gain")
+        gain = fit.slope(GAIN_PACKETS[0], high[0], GAIN_PACKETS[1], high[1])
+        if gain <= 0:
+            raise fit.FitError(f"HG gain is not positive: {gain}")
+    except (spice.SimulationError, fit.FitError, OSError) as error:
+        print(f"noise estimate failed: {error}", file=sys.stderr)
+        return 1
+
+    parts = {"column": track, "az": autozero, "read": read, "ktc": sampling}
+    print("hg_noise_e is an estimate from .noise plus kT/C, not a periodic noise analysis")
+    print(f"hg_gain_uv = {gain * 1e6:.3f}")
+    for name, power in parts.items():
+        print(f"{name}_e = {math.sqrt(power) / gain:.2f}")
+    print(f"hg_noise_e = {math.sqrt(sum(parts.values())) / gain:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

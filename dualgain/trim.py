@@ -1,0 +1,79 @@
+"""Gain-ratio trim procedure"""
+
+import os
+import sys
+from pathlib import Path
+
+from . import fit, frame, spice
+
+TARGET = 20.0
+MID_CODE = 16
+CODES = 32
+STEP = 0.0095
+FIELDS = (5000, 25000)
+TRIM_VDD = 1.8
+TRIM_TEMP = 27.0
+
+
+def pick(ratio_mid, step=STEP, target=TARGET):
+    """Return the code that brings the ratio measured at mid code nearest the target."""
+    if ratio_mid <= 0:
+        raise fit.FitError("the measured ratio is not positive")
+    code = MID_CODE + round((target / ratio_mid - 1.0) / step)
+    return min(max(code, 0), CODES - 1)
+
+
+def measure(header, netlist, code, folder, name):
+    """Return the gain ratio from a flat-field pair at one code."""
+    high, low = frame.run(header, netlist, FIELDS, code, folder, name)
+    hg = fit.slope(FIELDS[0], high[0], FIELDS[1], high[1])
+    lg = fit.slope(FIELDS[0], low[0], FIELDS[1], low[1])
+    return fit.ratio(hg, lg)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise spice.SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def main():
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        vdd = float(env["SIGNOFF_VDD"])
+        temp = float(env["SIGNOFF_TEMP"])
+        netlist = env["SIGNOFF_NETLIST"]
+        trim_header = spice.corner_header(env["SIGNOFF_HEADER"], TRIM_VDD, TRIM_TEMP)
+
+        # measure at mid code and pick
+        ratio_mid = measure(trim_header, netlist, MID_CODE, folder, "trim_mid")
+        code = pick(ratio_mid)
+        print(f"ratio at code {MID_CODE}: {ratio_mid:.4f}, code picked: {code}", flush=True)
+
+        # verify the code at 27 C
+        ratio_code = measure(trim_header, netlist, code, folder, "trim_verify")
+        print(f"ratio at code {code}, 27 C and 1.8 V: {ratio_code:.4f}", flush=True)
+
+        # hold the code at the run's supply and temperature
+        if abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6:
+            ratio_run = ratio_code
+        else:
+            run_header = spice.corner_header(env["SIGNOFF_HEADER"], vdd, temp)
+            ratio_run = measure(run_header, netlist, code, folder, "trim_held")
+            print(f"ratio at code {code}, {temp:g} C and {vdd:g} V: {ratio_run:.4f}", flush=True)
+    except (spice.SimulationError, fit.FitError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"ratio_mid = {ratio_mid:.5f}")
+    print(f"code = {code}")
+    print(f"ratio = {ratio_run:.5f}")
+    print(f"ratio_err_pct = {fit.ratio_error_pct(ratio_run):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+# gm/ID tables
+.PHONY: gmid
+gmid:
+	python3 -m dualgain.gmid

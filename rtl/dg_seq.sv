@@ -1,0 +1,180 @@
+// dualgain frame sequencer
+
+`timescale 1ns/1ps
+
+module dg_seq (
+    input  logic clk,
+    input  logic reset_n,
+    input  logic start,
+    output logic rst,
+    output logic hdr,
+    output logic tx,
+    output logic s_lr,
+    output logic s_hr,
+    output logic s_hs,
+    output logic s_ls,
+    output logic b_lr,
+    output logic b_hr,
+    output logic b_hs,
+    output logic b_ls,
+    output logic az,
+    output logic rd_h,
+    output logic rd_l,
+    output logic valid_h,
+    output logic valid_l
+);
+
+  // step lengths
+  localparam int ResetTicks    = 10;
+  localparam int LgResetTicks  = 10;
+  localparam int HgResetTicks  = 10;
+  localparam int HgSignalTicks = 15;
+  localparam int LgSignalTicks = 18;
+  localparam int ReadTicks     = 50;
+
+  // pulse lengths inside the steps
+  localparam int TxTicks        = 5;
+  localparam int FirstAzTicks   = 10;
+  localparam int SecondAzTicks  = 6;
+  localparam int ReadPairTicks  = 14;
+  localparam int ValidTicks     = 2;
+
+  // step boundaries
+  localparam int LgResetStep  = ResetTicks;
+  localparam int HgResetStep  = LgResetStep + LgResetTicks;
+  localparam int HgSignalStep = HgResetStep + HgResetTicks;
+  localparam int LgSignalStep = HgSignalStep + HgSignalTicks;
+  localparam int ReadStep     = LgSignalStep + LgSignalTicks;
+  localparam int FrameTicks   = ReadStep + ReadTicks;
+
+  // transfer pulses
+  localparam int FirstTxRise  = HgSignalStep;
+  localparam int FirstTxFall  = FirstTxRise + TxTicks;
+  localparam int SecondTxRise = LgSignalStep + 1;
+  localparam int SecondTxFall = SecondTxRise + TxTicks;
+
+  // read phase
+  localparam int FirstAzFall  = ReadStep + FirstAzTicks;
+  localparam int ReadHighRise = FirstAzFall + 1;
+  localparam int ReadHighFall = ReadHighRise + ReadPairTicks;
+  localparam int SecondAzRise = ReadHighFall + 1;
+  localparam int SecondAzFall = SecondAzRise + SecondAzTicks;
+  localparam int ReadLowRise  = SecondAzFall + 1;
+  localparam int ReadLowFall  = ReadLowRise + ReadPairTicks;
+  localparam int FinalAzRise  = ReadLowFall + 1;
+
+  localparam int CountBits = $clog2(FrameTicks);
+
+  logic                 busy;
+  logic [CountBits-1:0] count;
+  logic                 start_last;
+  logic                 next_busy;
+  logic [CountBits-1:0] next_count;
+  logic                 launch;
+
+  // Test low <= tick < high
+  function automatic logic in_window(input logic [CountBits-1:0] tick, input int low, input int high);
+    in_window = (int'(tick) >= low) && (int'(tick) < high);
+  endfunction
+
+  // Sample windows from the first tracking tick to the end of the step. The bottom plate
+  // opens two ticks before the step ends and the top plate one tick later, so every hold
+  // capacitor is isolated before the event that starts the next step.
+  function automatic logic bottom_window(input logic [CountBits-1:0] tick, input int first, input int step_end);
+    bottom_window = in_window(tick, first, step_end - 2);
+  endfunction
+
+  function automatic logic top_window(input logic [CountBits-1:0] tick, input int first, input int step_end);
+    top_window = in_window(tick, first + 1, step_end - 1);
+  endfunction
+
+  // Advance the frame counter
+  assign launch = start && !start_last && !busy;
+
+  always_comb begin
+    next_busy  = busy;
+    next_count = count;
+    if (launch) begin
+      next_busy  = 1'b1;
+      next_count = '0;
+    end else if (busy) begin
+      if (count == CountBits'(FrameTicks - 1)) begin
+        next_busy  = 1'b0;
+        next_count = '0;
+      end else begin
+        next_count = count + 1'b1;
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      busy       <= 1'b0;
+      count      <= '0;
+      start_last <= 1'b0;
+    end else begin
+      busy       <= next_busy;
+      count      <= next_count;
+      start_last <= start;
+    end
+  end
+
+  // Decode the next tick into registered outputs
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      rst     <= 1'b1;
+      hdr     <= 1'b1;
+      tx      <= 1'b0;
+      s_lr    <= 1'b0;
+      s_hr    <= 1'b0;
+      s_hs    <= 1'b0;
+      s_ls    <= 1'b0;
+      b_lr    <= 1'b0;
+      b_hr    <= 1'b0;
+      b_hs    <= 1'b0;
+      b_ls    <= 1'b0;
+      az      <= 1'b1;
+      rd_h    <= 1'b0;
+      rd_l    <= 1'b0;
+      valid_h <= 1'b0;
+      valid_l <= 1'b0;
+    end else if (!next_busy) begin
+      rst     <= 1'b1;
+      hdr     <= 1'b1;
+      tx      <= 1'b0;
+      s_lr    <= 1'b0;
+      s_hr    <= 1'b0;
+      s_hs    <= 1'b0;
+      s_ls    <= 1'b0;
+      b_lr    <= 1'b0;
+      b_hr    <= 1'b0;
+      b_hs    <= 1'b0;
+      b_ls    <= 1'b0;
+      az      <= 1'b1;
+      rd_h    <= 1'b0;
+      rd_l    <= 1'b0;
+      valid_h <= 1'b0;
+      valid_l <= 1'b0;
+    end else begin
+      rst     <= !in_window(next_count, LgResetStep, ReadStep);
+      hdr     <= !in_window(next_count, HgResetStep, LgSignalStep);
+      tx      <= in_window(next_count, FirstTxRise, FirstTxFall)
+                 || in_window(next_count, SecondTxRise, SecondTxFall);
+      b_lr    <= bottom_window(next_count, LgResetStep + 1, HgResetStep);
+      s_lr    <= top_window(next_count, LgResetStep + 1, HgResetStep);
+      b_hr    <= bottom_window(next_count, HgResetStep + 1, HgSignalStep);
+      s_hr    <= top_window(next_count, HgResetStep + 1, HgSignalStep);
+      b_hs    <= bottom_window(next_count, FirstTxFall + 1, LgSignalStep);
+      s_hs    <= top_window(next_count, FirstTxFall + 1, LgSignalStep);
+      b_ls    <= bottom_window(next_count, SecondTxFall + 1, ReadStep);
+      s_ls    <= top_window(next_count, SecondTxFall + 1, ReadStep);
+      az      <= !in_window(next_count, FirstAzFall, SecondAzRise)
+                 && !in_window(next_count, SecondAzFall, FinalAzRise);
+      rd_h    <= in_window(next_count, ReadHighRise, ReadHighFall);
+      rd_l    <= in_window(next_count, ReadLowRise, ReadLowFall);
+      valid_h <= in_window(next_count, ReadHighFall - ValidTicks - 1, ReadHighFall - 1);
+      valid_l <= in_window(next_count, ReadLowFall - ValidTicks - 1, ReadLowFall - 1);
+    end
+  end
+
+endmodule
