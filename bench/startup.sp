@@ -17,9 +17,9 @@ Xcds x out vref az vbn vbp vcn vcp vdd_amp 0 dg_cds
 Cout out 0 1p
 Vsink col 0 1.0
 Xsink col vbcol 0 dg_colbias
-XMref ref_d vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4.33 L=2 ad=1.256 as=1.256 pd=9.24 ps=9.24
+XMref ref_d vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8.66 L=4 ad=2.511 as=2.511 pd=17.9 ps=17.9
 Vref_branch ref_d 0 0
-XMtail tail_d vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtail tail_d vbn 0 0 sky130_fd_pr__nfet_01v8 W=3.6 L=4 ad=1.044 as=1.044 pd=7.78 ps=7.78
 Vtail vdd tail_d 0
 .ends biased_channel
 

@@ -2,41 +2,43 @@
 .subckt dg_bias vbn vbp vcn vcp vbcol vdd vss
 
 * beta multiplier
-* 2.5 uA a branch. XMN2 is four times XMN1, and XR1 sets the current so that
-* gm of XMN1 is about 1/XR1 over every corner.
-XMP1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4.33 L=2 ad=1.256 as=1.256 pd=9.24 ps=9.24
-XMP2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4.33 L=2 ad=1.256 as=1.256 pd=9.24 ps=9.24
+* 2.5 uA a branch at tt. XMN2 is four times XMN1, and XR1 (39 kohm) sets the
+* current so that gm of XMN1 tracks 1/XR1 over the corners. The pfets are L=4 like
+* the folding sources that copy them.
+XMP1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8.66 L=4 ad=2.511 as=2.511 pd=17.9 ps=17.9
+XMP2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8.66 L=4 ad=2.511 as=2.511 pd=17.9 ps=17.9
 XMN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR1 degen vss vss sky130_fd_pr__res_high_po w=0.35 l=37
+XR1 degen vss vss sky130_fd_pr__res_high_po w=0.35 l=38
 
 * start-up
-* XMS1 pulls the pfet gates to vss while vbn is low. It must not bridge vbp to vbn:
-* at ss and -20 C that bridge holds both gates near 0.6 V with under 0.2 uA flowing.
-* Once the loop runs, XMS2 holds sense low and XMS1 is cut off. The long pull-up
-* draws about 0.2 uA, which is the whole cost of the start-up in the live state.
+* XMS1 pulls the pfet gates to vss while vbn is low. It must not bridge vbp to vbn,
+* because at ss and -20 C such a bridge holds both gates near 0.6 V with 0.1 uA
+* flowing. Once the loop runs, XMS2 holds sense low and XMS1 is cut off. The long
+* pull-up draws 0.2 to 0.4 uA, the only cost of the start-up in the live state.
 XMS3 pull vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS4 sense vss pull vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2 sense vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1 vbp sense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * column sink gate
-* XMC is a copy of the column sink (nfet_01v8 W=2 L=8) fed with exactly 5 uA.
-XMP3 vbcol vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8.66 L=2 ad=2.511 as=2.511 pd=17.9 ps=17.9
-XMC vbcol vbcol vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* XMC is a copy of the column sink (nfet_01v8 W=40 L=8) and XMP3 feeds it twice the
+* reference, 5 uA at tt.
+XMP3 vbcol vbp vdd vdd sky130_fd_pr__pfet_01v8 W=17.32 L=4 ad=5.023 as=5.023 pd=35.22 ps=35.22
+XMC vbcol vbcol vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * nfet cascode gate
-* XMNT copies the nfet cascode at its current density, and XR2 adds the drain
-* voltage of the mirror below it.
-XMP4 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2.165 L=2 ad=0.628 as=0.628 pd=4.91 ps=4.91
-XMNT vcn vcn vcn_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* About 1.4 uA. XMNT copies the nfet cascode at its current density, and XR2 (120 kohm)
+* adds the drain voltage of the mirror below it.
+XMP4 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4.33 L=4 ad=1.256 as=1.256 pd=9.24 ps=9.24
+XMNT vcn vcn vcn_s vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR2 vcn_s vss vss sky130_fd_pr__res_high_po w=0.35 l=120
 
 * pfet cascode gate
-* XMPT copies the pfet cascode at its current density, and XR3 adds the drain
-* voltage of the folding source above it.
+* About 1.1 uA. XMPT copies the pfet cascode at its current density, and XR3 (220 kohm)
+* adds the drain voltage of the folding source above it.
 XR3 vdd vcp_s vss sky130_fd_pr__res_high_po w=0.35 l=220
-XMPT vcp vcp vcp_s vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPT vcp vcp vcp_s vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends dg_bias

@@ -3,29 +3,30 @@
 .subckt dg_pixel sn hdr col rst hdr_on vdd vss
 
 * reset driver, rst active high into the pfet gate
-XMRN rstb rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRP rstb rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The weak pull-up slows the release edge, so the reset pfet's channel charge drains to vdd
+* and not into SN and HDR.
+XMRN rstb rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, pulls rstb low to reset
+XMRP rstb rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, a slow release edge of a few ns
 
 * gate drivers, true and complement
-XMHN1 hdrb hdr_on vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHP1 hdrb hdr_on vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN2 hdrt hdrb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHP2 hdrt hdrb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The slow rise of hdrb lets the gate's hole charge share between SN and HDR while the gate
+* still conducts, which keeps SN within about 70 mV of vdd at ff and 85 C when hdr is released.
+XMHN1 hdrb hdr_on vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fast join
+XMHP1 hdrb hdr_on vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, a slow release edge
+XMHN2 hdrt hdrb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1, a slow fall to match hdrb
+XMHP2 hdrt hdrb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet width, fast join
 
-* reset to the rail, a pfet so SN and HDR reach vdd with no threshold loss
-XMRST sn rstb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset and HDR gate
+XMRST sn rstb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pfet reaches vdd; L 0.5, 0.75 nA leak at L 0.15 at ff 85 C
+XMTN sn hdrt hdr vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest, its junction is on C_SN; L 0.5 for leakage
+XMTP sn hdrb hdr vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes vdd to HDR in reset; L 0.5 for leakage
 
-* HDR gate, smallest devices to keep their junctions off C_SN
-XMTN sn hdrt hdr vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTP sn hdrb hdr vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* source follower with its body on col (a p-well on deep n-well), so the body effect neither
+* lowers the gain nor lifts VGS, and col stays above the sink's saturation with SN at 0.8 V
+XMSF vdd sn col col sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt and W 2 for a low VGS at 5 uA, col at 0.2 V or more with SN at 0.8 V at ff; L 0.5 for 1/f noise
 
-* source follower, lvt for swing down to SN at 0.8 V; L 0.5 for 1/f noise
-XMSF vdd sn col vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* C_SN in MIM, so the gain ratio follows the MIM corner
-XCSN sn vss sky130_fd_pr__cap_mim_m3_1 W=1.25 L=1.25 MF=1
-
-* C_HDR0 base, with code 16 of the trim on top of it
-XCHDR hdr vss sky130_fd_pr__cap_mim_m3_1 W=4.38 L=4.38 MF=1
+* storage and HDR capacitors
+XCSN sn vss sky130_fd_pr__cap_mim_m3_1 W=1.28 L=1.28 MF=1 $ 4.1 fF of the 6 fF C_SN in MIM, so the gain ratio follows the MIM corner
+XCHDR hdr vss sky130_fd_pr__cap_mim_m3_1 W=4.90 L=4.90 MF=1 $ 51 fF, the trim bank adds 72 fF at code 16 for a ratio near 20
 
 .ends dg_pixel

@@ -2,29 +2,25 @@
 
 * switch driver
 .subckt dg_sh_drv in on onb vdd vss
-* min inverters, a few fF of gate load on the sequencer line
-XMN1 onb in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP1 onb in vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN2 on onb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 on onb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN1 onb in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small load on the sequencer line
+XMP1 onb in vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for equal edges
+XMN2 on onb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one or three switch gates
+XMP2 on onb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for equal edges
 .ends dg_sh_drv
 
 * transmission gate
 .subckt dg_sh_tg a b on onb vdd vss
-* under 10 kohm over 0.15 to 1.6 V, with a channel charge under 1 fC
-XMN a on b vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMN a on b vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.35 cuts the leakage at 85 C; about 20 kohm, 12 ns on 0.5 pF
+XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet, passes x up to 2 V; L 0.35 for leakage
 .ends dg_sh_tg
 
-* one hold capacitor
+* one hold capacitor with its sample switches
 .subckt dg_sh_cell col top bot vb s b vdd vss
 Xds s son sonb vdd vss dg_sh_drv
 Xdb b bon bonb vdd vss dg_sh_drv
 Xts col top son sonb vdd vss dg_sh_tg
-* bottom plate sits at 0.35 V, so an nfet alone passes it
-XMB bot bon vb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 0.5 pF: kT/C of 91 uV and a read stack of 0.25 pF
-XC top bot sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
+XMB bot bon vb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bottom plate at 0.35 V, an nfet alone passes it; L 0.35 for leakage
+XC top bot sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 $ 0.5 pF, kT/C of 91 uV per sample
 .ends dg_sh_cell
 
 * one read pair, reset on the x side and signal on the out side

@@ -7,7 +7,7 @@ from pathlib import Path
 from . import fit, frame, spice
 
 CODE = 0
-OVEREXPOSED = 800000
+OVEREXPOSED = 1500000
 CHECKS = (0.05, 0.5, 1.0)
 TOLERANCE_PCT = 1.0
 

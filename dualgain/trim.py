@@ -15,12 +15,22 @@ TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 
 
-def pick(ratio_mid, step=STEP, target=TARGET):
-    """Return the code that brings the ratio measured at mid code nearest the target."""
-    if ratio_mid <= 0:
+def pick(ratio, step=STEP, target=TARGET, code=MID_CODE):
+    """Return the code that brings a ratio measured at a code nearest the target."""
+    if ratio <= 0:
         raise fit.FitError("the measured ratio is not positive")
-    code = MID_CODE + round((target / ratio_mid - 1.0) / step)
+    if step <= 0:
+        raise fit.FitError("the ratio step of one code is not positive")
+    code = code + round((target / ratio - 1.0) / step)
     return min(max(code, 0), CODES - 1)
+
+
+def measured_step(ratio_mid, ratio_code, code):
+    """Return the ratio change of one code, as a share, seen between mid code and a picked code."""
+    if code == MID_CODE or ratio_mid <= 0:
+        return None
+    step = (ratio_code / ratio_mid - 1.0) / (code - MID_CODE)
+    return step if step > 0 else None
 
 
 def measure(header, netlist, code, folder, name):
@@ -56,6 +66,16 @@ def main():
         # verify the code at 27 C
         ratio_code = measure(trim_header, netlist, code, folder, "trim_verify")
         print(f"ratio at code {code}, 27 C and 1.8 V: {ratio_code:.4f}", flush=True)
+
+        # pick once more with the step just seen, where the first pick missed by half a step
+        step = measured_step(ratio_mid, ratio_code, code)
+        if step is not None and fit.ratio_error_pct(ratio_code) > 50.0 * step:
+            better = pick(ratio_code, step, code=code)
+            if better != code:
+                ratio_better = measure(trim_header, netlist, better, folder, "trim_repick")
+                print(f"ratio at code {better}, 27 C and 1.8 V: {ratio_better:.4f}", flush=True)
+                if fit.ratio_error_pct(ratio_better) < fit.ratio_error_pct(ratio_code):
+                    code, ratio_code = better, ratio_better
 
         # hold the code at the run's supply and temperature
         if abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6:
