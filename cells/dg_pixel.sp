@@ -27,6 +27,6 @@ XMSF vdd sn col col sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.5
 
 * storage and HDR capacitors
 XCSN sn vss sky130_fd_pr__cap_mim_m3_1 W=1.28 L=1.28 MF=1 $ 4.1 fF of the 6 fF C_SN in MIM, so the gain ratio follows the MIM corner
-XCHDR hdr vss sky130_fd_pr__cap_mim_m3_1 W=4.90 L=4.90 MF=1 $ 51 fF, the trim bank adds 72 fF at code 16 for a ratio near 20
+XCHDR hdr vss sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57 MF=1 $ 44.6 fF, the least that keeps 500 ke- at code 0 with MIM low; the ratio sits near code 10 at tt
 
 .ends dg_pixel

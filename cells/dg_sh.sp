@@ -8,9 +8,17 @@ XMN2 on onb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd
 XMP2 on onb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for equal edges
 .ends dg_sh_drv
 
-* transmission gate
+* sampling gate
+* The column sits near mid-rail, where both halves are weak at ss and -20 C, so this gate
+* is much wider than the read gate, and the signal samples track through their transfer pulse.
+.subckt dg_sh_sample a b on onb vdd vss
+XMN a on b vss sky130_fd_pr__nfet_01v8 W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, the column near 1 V leaves it a little overdrive at ss and -20 C; L 0.35 for leakage at 85 C
+XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twice the nfet, about 0.1 us on 0.5 pF at ss and -20 C; lvt would leak into the stack at 85 C
+.ends dg_sh_sample
+
+* read gate
 .subckt dg_sh_tg a b on onb vdd vss
-XMN a on b vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.35 cuts the leakage at 85 C; about 20 kohm, 12 ns on 0.5 pF
+XMN a on b vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.35 cuts the leakage at 85 C
 XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet, passes x up to 2 V; L 0.35 for leakage
 .ends dg_sh_tg
 
@@ -18,7 +26,7 @@ XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.4872 as=0.4872 pd=3.9
 .subckt dg_sh_cell col top bot vb s b vdd vss
 Xds s son sonb vdd vss dg_sh_drv
 Xdb b bon bonb vdd vss dg_sh_drv
-Xts col top son sonb vdd vss dg_sh_tg
+Xts col top son sonb vdd vss dg_sh_sample
 XMB bot bon vb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bottom plate at 0.35 V, an nfet alone passes it; L 0.35 for leakage
 XC top bot sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 $ 0.5 pF, kT/C of 91 uV per sample
 .ends dg_sh_cell

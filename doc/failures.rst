@@ -52,3 +52,17 @@ read stack lost charge that depended on the signal, because the L 0.15 switches 
 leak at 85 C once m and x rise during a bright read. The switches of dg_sh are now L 0.35,
 and the check frame is 0.56 % off the line (``signoff sim signoff/dualgain.toml lgfs --corner
 ff``).
+
+Sampling gate too weak at ss, -20 C and 1.71 V
+----------------------------------------------
+
+The first whole sign-off run gave a held gain ratio of 8.7 instead of 20 at ss, -20 C and
+1.71 V, and an LG INL of 1.8 % at ss. The column sits near 1 V at the reset levels, where a
+standard nfet with its body effect is off and a standard pfet has about 0.1 V of overdrive at
+that corner, so the hold capacitor's top plate settled with a time constant of about 0.2 us
+and was still tens of mV away when the bottom plate opened. The sequencer now closes the two signal
+samples at the start of their step, so they track through the transfer pulse, and the sampling
+gate of dg_sh is a separate gate of W 10 and 20 at L 0.35. An lvt gate of W 4 and 8 settled in
+time at ss but leaked into the read stack at ff and 85 C, where the full-scale check frame fell
+9.9 % off the line, so it was not kept. With the wide standard gate the held ratio at ss is
+within 0.5 % and the ff check frame is 0.45 % off the line (``trim`` at ss and ``lgfs`` at ff).

@@ -79,7 +79,9 @@ module dg_seq (
 
   // Sample windows from the first tracking tick to the end of the step. The bottom plate
   // opens two ticks before the step ends and the top plate one tick later, so every hold
-  // capacitor is isolated before the event that starts the next step.
+  // capacitor is isolated before the event that starts the next step. The signal samples
+  // track through their transfer pulse, because the sampling gate is slow with the column
+  // near mid-rail at ss, -20 C and 1.71 V.
   function automatic logic bottom_window(input logic [CountBits-1:0] tick, input int first, input int step_end);
     bottom_window = in_window(tick, first, step_end - 2);
   endfunction
@@ -164,10 +166,10 @@ module dg_seq (
       s_lr    <= top_window(next_count, LgResetStep + 1, HgResetStep);
       b_hr    <= bottom_window(next_count, HgResetStep + 1, HgSignalStep);
       s_hr    <= top_window(next_count, HgResetStep + 1, HgSignalStep);
-      b_hs    <= bottom_window(next_count, FirstTxFall + 1, LgSignalStep);
-      s_hs    <= top_window(next_count, FirstTxFall + 1, LgSignalStep);
-      b_ls    <= bottom_window(next_count, SecondTxFall + 1, ReadStep);
-      s_ls    <= top_window(next_count, SecondTxFall + 1, ReadStep);
+      b_hs    <= bottom_window(next_count, HgSignalStep + 1, LgSignalStep);
+      s_hs    <= top_window(next_count, HgSignalStep + 1, LgSignalStep);
+      b_ls    <= bottom_window(next_count, LgSignalStep + 1, ReadStep);
+      s_ls    <= top_window(next_count, LgSignalStep + 1, ReadStep);
       az      <= !in_window(next_count, FirstAzFall, SecondAzRise)
                  && !in_window(next_count, SecondAzFall, FinalAzRise);
       rd_h    <= in_window(next_count, ReadHighRise, ReadHighFall);

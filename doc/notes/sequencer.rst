@@ -65,10 +65,10 @@ b_lr      11 to 18
 s_lr      12 to 19
 b_hr      21 to 28
 s_hr      22 to 29
-b_hs      36 to 43
-s_hs      37 to 44
-b_ls      52 to 61
-s_ls      53 to 62
+b_hs      31 to 43
+s_hs      32 to 44
+b_ls      46 to 61
+s_ls      47 to 62
 az        idle to 73, 89 to 95, 111 to idle
 rd_h      74 to 88
 valid_h   85 to 87
@@ -78,8 +78,10 @@ valid_l   107 to 109
 
 Every bottom-plate switch opens one tick before its top-plate switch, and every top-plate switch
 opens one tick before the event that starts the next step. The column settles for 0.8 us
-after the rst release, the hdr release and the first tx fall, and for 1.0 us after the second
-tx fall, before the bottom plate opens. Each tx pulse is 0.5 us long. The second tx pulse
+after the rst release and the hdr release, and for 0.8 us after the first tx fall and 1.0 us
+after the second, before the bottom plate opens. The two signal samples close at the start of
+their step and track the column through the transfer pulse, because the sampling gate is slow
+with the column near 1 V at ss, -20 C and 1.71 V. Each tx pulse is 0.5 us long. The second tx pulse
 begins one tick after hdr is joined. ``az`` stays asserted through the sampling steps, is
 released one tick before each read and returns one tick after it. ``valid_h`` and ``valid_l``
 fall one tick before their read switch opens, so ``out`` is sampled 1.3 us after the pair is
