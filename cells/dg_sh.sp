@@ -18,8 +18,8 @@ XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40
 
 * read gate
 .subckt dg_sh_tg a b on onb vdd vss
-XMN a on b vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L 0.35 cuts the leakage at 85 C
-XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet, passes x up to 2 V; L 0.35 for leakage
+XMN a on b vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ L 0.35 cuts the leakage at 85 C; W 2.5 keeps the loop damped with out near 1 V at ss
+XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twice the nfet, passes x up to 2 V; L 0.35 for leakage
 .ends dg_sh_tg
 
 * one hold capacitor with its sample switches

@@ -66,3 +66,13 @@ gate of dg_sh is a separate gate of W 10 and 20 at L 0.35. An lvt gate of W 4 an
 time at ss but leaked into the read stack at ff and 85 C, where the full-scale check frame fell
 9.9 % off the line, so it was not kept. With the wide standard gate the held ratio at ss is
 within 0.5 % and the ff check frame is 0.45 % off the line (``trim`` at ss and ``lgfs`` at ff).
+
+CDS loop ringing through the read gates at ss
+---------------------------------------------
+
+The LG INL at ss came out at 0.995 % of full scale, set by one frame (175 ke-) whose LG output
+was 6.5 mV low while the held samples were on the line. In that frame out settled near 1.0 V,
+where both halves of the L 0.35 read gates are weak at ss, -20 C and 1.71 V. Their resistance
+in series with the hold capacitors left the read loop ringing at valid_l with 50 mV between
+out and the top plate it drives. A run with a 5 ns maximum step gave the same figure, so the
+ringing is in the circuit and not in the integration. The read gates are now W 2.5 and 5.
