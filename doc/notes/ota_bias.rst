@@ -22,7 +22,7 @@ XM1, XM2 input pair          16/2 each        2.45 uA   22      offset, 32 um2 e
 XM3, XM4 folding sources     20/4 each        5.6 uA    10      offset, 80 um2 each
 XM5, XM6 pfet cascodes       16/1 each        3.2 uA    16      gain, swing
 XM7, XM8 nfet cascodes       8/0.5 each       3.2 uA    21      swing
-XM9, XM10 mirror             8/4 each         3.2 uA    15      offset, 32 um2 each
+XM9, XM10 mirror             16/2 each        3.2 uA    20      offset, 32 um2 each, swing
 TG in dg_cds_switch          0.84/0.15 each                     charge balance
 ============================ ================ ========= ======= ==========================
 
@@ -74,9 +74,13 @@ removed it.
 Results
 -------
 
-Every figure comes from ``signoff sim signoff/wip_ota.toml BENCH --corner C`` run from the
-project root. The offset sigma comes from ``signoff sim signoff/wip_ota.toml ota_open
---corner tt --samples 30 -j 2``.
+Every figure below comes from ``signoff sim`` of the named testbench from the project root,
+on the schematic, with the mirror at 8/4, the column copy at W 2 / L 8 and the read gates of
+dg_sh at W 0.84 / L 0.15, as the amplifier was first designed. The offset sigma comes from
+``ota_open`` with ``--samples 30``. The mirror was later made 16/2 so that out stays linear
+down to 0.27 V at ff, and the read gates were widened. The whole sign-off run on the final
+netlists gives a least phase margin of 71.2 deg (ss) and an output offset sigma of 1.97 mV
+(30 samples at tt); the README holds those figures.
 
 ======================================= ======= ======= ======= ========================
 Figure                                  tt      ss      ff      Bench

@@ -41,34 +41,35 @@ The channel netlist is `cells/dg_channel.sp`. The photodiode is a testbench mode
 | Row | Limit | Result (worst) | Where | Source |
 |---|---|---|---|---|
 | lg_full_scale | at least 500 ke- | 538.7 ke- | ff, 1.71 V | schematic |
-| lg_inl | at most 1 % FS | 0.995 % FS | ss | schematic |
+| lg_inl | at most 1 % FS | 0.037 % FS | tt | schematic |
 | hg_noise | at most 25 e- rms | 20.9 e- rms (estimate) | ff | schematic |
-| ratio_trimmed | at most 1 % | 0.28 % | ss, 27 C, 1.8 V | schematic |
-| ratio_held | at most 2 % | 0.77 % | ff, 85 C, 1.89 V | schematic |
-| cds_settling | at most 2 us | 0.32 us | ss, -20 C | schematic |
-| cds_offset_hg | sigma at most 3 mV | 1.76 mV | tt, 30 samples | schematic |
-| cds_offset_lg | sigma at most 3 mV | 1.76 mV | tt, 30 samples | schematic |
+| ratio_trimmed | at most 1 % | 0.29 % | ss, 27 C, 1.8 V | schematic |
+| ratio_held | at most 2 % | 0.91 % | ff, 85 C, 1.89 V | schematic |
+| cds_settling | at most 2 us | 0.35 us | ss, -20 C | schematic |
+| cds_offset_hg | sigma at most 3 mV | 1.97 mV | tt, 30 samples | schematic |
+| cds_offset_lg | sigma at most 3 mV | 1.96 mV | tt, 30 samples | schematic |
 | power | at most 0.25 mW | 0.053 mW | tt | schematic |
 | function_tt | 16 to 24 | 21.15 | tt | schematic |
 | function | 16 to 24 | 20.94 to 21.15 | every corner | schematic |
-| cds_stability | at least 60 deg | 68.9 deg | ss | schematic |
+| cds_stability | at least 60 deg | 71.2 deg | ss | schematic |
 | bias_startup | at most 10 us | 0.81 us | ss | schematic |
-| hold_droop (stretch) | at most 2 mV | 0.09 mV | ff, 85 C | schematic |
+| hold_droop (stretch) | at most 2 mV | 0.45 mV | ff, 85 C | schematic |
 | model_hg_gain | at most 3 % | not built | | model |
 | dynamic_range (stretch) | at least 88 dB | not built | | model |
 | seq_bench, seq_reset | 0 | not built | | |
 | seq_route, seq_setup_slack, seq_hold_slack | 0, at least 0 ns | not built | | |
 | trim_plate_floor (own) | at least 0 V | 1.12 V | ff | schematic |
-| read_m_high (own) | at most 1.45 V | 0.96 V | ff | schematic |
-| read_m_low (own) | at least 0 V | 0.13 V | ff | schematic |
-| read_x_high (own) | at most 0.3 V over vdd | 0.008 V | ff | schematic |
+| read_m_high (own) | at most 1.45 V | 0.93 V | ff | schematic |
+| read_m_low (own) | at least 0 V | 0.14 V | ff | schematic |
+| read_x_high (own) | at most 0.3 V over vdd | -0.04 V | ff | schematic |
 | pd_transfer (own) | at most 0.1 % | 0.005 % | tt | bench model |
 | pd_stop (own) | 0.79 to 0.81 V | 0.800 V | every corner | bench model |
 | trim_step_min (own) | at least 0.5 % | 0.83 % | ff | schematic |
 | trim_step_max (own) | at most 1.5 % | 1.24 % | ss | schematic |
 
-Every figure comes from one run of `signoff run signoff/dualgain.toml` on the schematic
-netlists with estimated wire loads, at the three corners of the locked limits. No layout is
+Every figure comes from one run of `signoff run signoff/dualgain.toml` (through
+`bash .ci/run` on a fresh clone, 791 s on 8 cores) on the schematic netlists with estimated
+wire loads, at the three corners of the locked limits. No layout is
 drawn yet, so nothing is from an extraction, and the model rows are not built. The run ended
 in SIGNOFF OPEN: every row that is not met is on `signoff/pending`. The noise figure is an
 estimate from .noise plus kT/C, because ngspice has no periodic noise analysis.
