@@ -1,21 +1,26 @@
 # dualgain build, main job and tests
 
 PYTHON ?= python3
-CONFIGS := $(filter-out signoff/%.limits.toml signoff/wip_%.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
 include mk/gmid.mk
 
-.PHONY: all frame test pytest signoff pending clean
+.PHONY: all deps frame test pytest signoff pending clean
 
 all: rtl gmid
 
+# install what the scripts and tests import, and patch for the planted faults
+deps:
+	@command -v patch >/dev/null || { apt-get update -q && apt-get install -y -q patch; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+
 # one frame at tt, both CDS outputs and a plot
-frame: rtl
+frame: deps rtl
 	signoff sim signoff/dualgain.toml frame --corner tt
 	$(PYTHON) -m dualgain.plot build/signoff/dualgain.sim.frame/spec/frame/tt/frame.txt build/frame.png
 
-test: all pytest signoff pending
+test: deps all pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

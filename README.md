@@ -90,13 +90,14 @@ outputs (`hg_mv`, `lg_mv`) and writes `build/frame.png`:
 
     make frame
 
-Run the tests, which install nothing: the Python tests, then `signoff run` on each
-configuration in `signoff/`, then the pending list:
+Run the tests: the Python tests, then `signoff run` on each configuration in `signoff/`, then
+the pending list:
 
     make test
 
-On a fresh machine, `bash .ci/run` installs the Python packages (pytest, numpy, matplotlib) and
-Debian's make and patch where they are missing, then runs `make test`.
+Both commands first install what they need on a fresh machine (pytest, numpy and matplotlib
+from PyPI, and Debian's patch where it is missing). CI runs `bash .ci/run`, which adds make
+where it is missing and then runs `make test`.
 
 ## Files
 
