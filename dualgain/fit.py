@@ -51,10 +51,3 @@ def ratio(hg_slope, lg_slope):
 def ratio_error_pct(value, target=20.0):
     return 100.0 * abs(value / target - 1.0)
 
-
-def worst(figures):
-    """Return the name and value of the largest magnitude among named figures."""
-    if not figures:
-        raise FitError("no figures to pick from")
-    name = max(figures, key=lambda key: abs(figures[key]))
-    return name, figures[name]

@@ -66,14 +66,21 @@ def hold_capacitance(netlist, header):
 
 
 PROBES = {"track": "v(xdut.col)", "az": "v(out)", "read": "v(out)"}
+CONTROLS = ("rst", "hdr", "s_lr", "s_hr", "s_hs", "s_ls", "b_lr", "b_hr", "b_hs", "b_ls",
+            "az", "rd_h", "rd_l")
+ASSERTED = {"track": ("s_hr", "b_hr", "az"), "az": ("az",), "read": ("rd_h",)}
 TRANSFER = "mag((v(xdut.xsh.hr_top) - v(xdut.xsh.hr_bot)) / v(xdut.col))"
+
+
+def controls(phase):
+    """Return the static control lines of one phase, each through the sequencer's 1 kohm."""
+    return [f"R{name} {'high' if name in ASSERTED[phase] else 'low'} {name} 1k" for name in CONTROLS]
 
 
 def noise_deck(header, netlist, phase):
     """Return a .noise deck of the channel held in one phase by static controls."""
     lines = [f"* dualgain noise, {phase} phase", header, f".include {netlist}",
-             spice.inline(spice.ROOT / "bench/noise_tb.inc"),
-             spice.inline(spice.ROOT / f"bench/noise_{phase}.inc"),
+             spice.inline(spice.ROOT / "bench/noise_tb.inc"), *controls(phase),
              ".control", "set noaskquit", "op",
              f"noise {PROBES[phase]} vsn dec 20 10 1g",
              "setplot noise1",

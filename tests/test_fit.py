@@ -69,13 +69,23 @@ def test_ratio_error():
     assert fit.ratio_error_pct(40.0) == pytest.approx(100.0)
 
 
-def test_worst_in_both_orders():
-    assert fit.worst({"hg": 1.5, "lg": -2.5}) == ("lg", -2.5)
-    assert fit.worst({"lg": -2.5, "hg": 1.5}) == ("lg", -2.5)
-    assert fit.worst({"hg": 3.0, "lg": 2.0}) == ("hg", 3.0)
-    assert fit.worst({"lg": 2.0, "hg": 3.0}) == ("hg", 3.0)
-    with pytest.raises(fit.FitError):
-        fit.worst({})
+def test_inl_picks_the_larger_deviation_in_both_orders():
+    charge = [float(q) for q in range(1, 11)]
+    line = [2.0 * q for q in charge]
+    small_first = list(line)
+    small_first[2] += 0.1
+    small_first[7] -= 0.3
+    large_first = list(line)
+    large_first[2] -= 0.3
+    large_first[7] += 0.1
+    only_small = list(line)
+    only_small[2] += 0.1
+    for signal in (small_first, large_first):
+        slope, intercept = fit.line(charge, signal)
+        residuals = [abs(v - slope * q - intercept) for q, v in zip(charge, signal)]
+        assert fit.inl_pct(charge, signal, 10.0) == pytest.approx(100.0 * max(residuals) / (slope * 10.0))
+        # the 0.3 bump sets the figure, wherever it stands
+        assert fit.inl_pct(charge, signal, 10.0) > 2.5 * fit.inl_pct(charge, only_small, 10.0)
 
 
 def test_full_scale_deviation():

@@ -145,3 +145,12 @@ def test_run_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SimulationError, match="ngspice is not on PATH"):
         spice.run("* empty\n.end\n", tmp_path, "empty")
+
+
+def test_noise_phases_hold_the_right_switches():
+    track = noise.controls("track")
+    assert "Rs_hr high s_hr 1k" in track and "Rb_hr high b_hr 1k" in track
+    assert "Rrd_h low rd_h 1k" in track and "Rs_hs low s_hs 1k" in track
+    read = noise.controls("read")
+    assert "Rrd_h high rd_h 1k" in read and "Raz low az 1k" in read
+    assert len(noise.controls("az")) == len(noise.CONTROLS)

@@ -160,7 +160,7 @@ bs_gap_ns      shortest delay from a bottom-plate to its top-plate      100
 The forbidden pairs are any two top-plate switches (col), any two bottom-plate switches (vb),
 ``rd_h`` with ``rd_l``, ``az`` with either read switch, a sample or bottom-plate switch with the read
 switch of its own pair, and ``rst`` with ``tx``. The figures are the same at ss and ff. Run it with
-``make rtl`` and then ``signoff sim`` on a configuration that lists the seqdemo testbench.
+``make rtl`` and then ``signoff sim signoff/dualgain.toml seqdemo --corner tt``.
 The run takes 1.0 to 1.5 s of CPU time (user and system), most of it in the co-simulation.
 
 Copies of the testbench with plain 5 fF capacitors were run in ngspice outside signoff. With
