@@ -9,13 +9,13 @@ droop: held differences over 100 us after a read
 .param packet6=0 packet7=0 packet8=0 packet9=0 packet10=0
 
 .control
-save v(xdut.xsh.lr_top) v(xdut.xsh.lr_bot) v(xdut.xsh.hr_top) v(xdut.xsh.hr_bot)
-+ v(xdut.xsh.hs_top) v(xdut.xsh.hs_bot) v(xdut.xsh.ls_top) v(xdut.xsh.ls_bot)
+save v(xdut.lr_top) v(xdut.lr_bot) v(xdut.hr_top) v(xdut.hr_bot)
++ v(xdut.hs_top) v(xdut.hs_bot) v(xdut.ls_top) v(xdut.ls_bot)
 tran 5n 113.5u
 
 * held pair differences
-let hg = v(xdut.xsh.hr_top) - v(xdut.xsh.hr_bot) - v(xdut.xsh.hs_top) + v(xdut.xsh.hs_bot)
-let lg = v(xdut.xsh.lr_top) - v(xdut.xsh.lr_bot) - v(xdut.xsh.ls_top) + v(xdut.xsh.ls_bot)
+let hg = v(xdut.hr_top) - v(xdut.hr_bot) - v(xdut.hs_top) + v(xdut.hs_bot)
+let lg = v(xdut.lr_top) - v(xdut.lr_bot) - v(xdut.ls_top) + v(xdut.ls_bot)
 
 * 100 us from just after the read
 meas tran hg_start find hg at=13u

@@ -9,7 +9,7 @@ lginl: low-gain linearity at code 0 from 5 to 95 % of 500 ke-
 .param packet6=275000 packet7=325000 packet8=375000 packet9=425000 packet10=475000
 
 .control
-save v(out) v(az) v(valid_l) v(xdut.xtrim.plate0) v(xdut.xtrim.plate1) v(xdut.xtrim.plate2) v(xdut.xtrim.plate3) v(xdut.xtrim.plate4)
+save v(out) v(az) v(valid_l) v(xdut.plate0) v(xdut.plate1) v(xdut.plate2) v(xdut.plate3) v(xdut.plate4)
 tran 2n 120.9u
 
 * LG signal of each frame
@@ -55,11 +55,11 @@ let lg10 = x0l10 - outl10
 echo "lg10 = $&lg10"
 
 * lowest inactive plate in the 475 ke- frame
-meas tran plate0_min min v(xdut.xtrim.plate0) from=109.3u to=120.9u
-meas tran plate1_min min v(xdut.xtrim.plate1) from=109.3u to=120.9u
-meas tran plate2_min min v(xdut.xtrim.plate2) from=109.3u to=120.9u
-meas tran plate3_min min v(xdut.xtrim.plate3) from=109.3u to=120.9u
-meas tran plate4_min min v(xdut.xtrim.plate4) from=109.3u to=120.9u
+meas tran plate0_min min v(xdut.plate0) from=109.3u to=120.9u
+meas tran plate1_min min v(xdut.plate1) from=109.3u to=120.9u
+meas tran plate2_min min v(xdut.plate2) from=109.3u to=120.9u
+meas tran plate3_min min v(xdut.plate3) from=109.3u to=120.9u
+meas tran plate4_min min v(xdut.plate4) from=109.3u to=120.9u
 compose plates values $&plate0_min $&plate1_min $&plate2_min $&plate3_min $&plate4_min
 let plate_min = vecmin(plates)
 echo "plate_min_v = $&plate_min"

@@ -9,7 +9,7 @@ settle: largest linear HG step at the CDS output
 .param packet6=0 packet7=0 packet8=0 packet9=0 packet10=0
 
 .control
-save v(vdd_source) v(out) v(az) v(rd_h) v(valid_h) v(xdut.x) v(xdut.xsh.hr_bot)
+save v(vdd_source) v(out) v(az) v(rd_h) v(valid_h) v(xdut.x) v(xdut.hr_bot)
 tran 1n 12.9u
 
 * step and its final value
@@ -27,8 +27,8 @@ echo "t_settle_us = $&t_settle"
 
 * peaks of x and m while the pair is read
 meas tran x_peak max v(xdut.x) from=t_read to=t_valid
-meas tran m_peak max v(xdut.xsh.hr_bot) from=t_read to=t_valid
-meas tran m_low min v(xdut.xsh.hr_bot) from=t_read to=t_valid
+meas tran m_peak max v(xdut.hr_bot) from=t_read to=t_valid
+meas tran m_low min v(xdut.hr_bot) from=t_read to=t_valid
 meas tran supply find v(vdd_source) at=t_read
 let x_over = x_peak - supply
 echo "x_peak_v = $&x_peak"

@@ -22,23 +22,25 @@ Vhdr hdrdrv 0 PULSE({vdd} {vdd-1} 200n 20n 20n 140n {slot})
 Rhdr hdrdrv hdr 100
 
 Vdd vdd 0 {vdd}
-Xdut hdr t0 t1 t2 t3 t4 rst vdd 0 dg_trim
+Xcaps hdr plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 dg_trim_caps
+Xdut plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 t0 t1 t2 t3 t4 rst vdd 0
++ dg_trim
 
 * Add the estimated wiring of each bottom plate
-Cw0 xdut.plate0 0 {cwire}
-Cw1 xdut.plate1 0 {cwire}
-Cw2 xdut.plate2 0 {cwire}
-Cw3 xdut.plate3 0 {cwire}
-Cw4 xdut.plate4 0 {cwire}
-Cwt0 xdut.twin0 0 {cwire}
-Cwt1 xdut.twin1 0 {cwire}
-Cwt2 xdut.twin2 0 {cwire}
-Cwt3 xdut.twin3 0 {cwire}
-Cwt4 xdut.twin4 0 {cwire}
+Cw0 plate0 0 {cwire}
+Cw1 plate1 0 {cwire}
+Cw2 plate2 0 {cwire}
+Cw3 plate3 0 {cwire}
+Cw4 plate4 0 {cwire}
+Cwt0 twin0 0 {cwire}
+Cwt1 twin1 0 {cwire}
+Cwt2 twin2 0 {cwire}
+Cwt3 twin3 0 {cwire}
+Cwt4 twin4 0 {cwire}
 
 .control
-save i(vhdr) v(xdut.plate0) v(xdut.plate1) v(xdut.plate2) v(xdut.plate3) v(xdut.plate4)
-+ v(xdut.twin0) v(xdut.twin1) v(xdut.twin2) v(xdut.twin3) v(xdut.twin4)
+save i(vhdr) v(plate0) v(plate1) v(plate2) v(plate3) v(plate4)
++ v(twin0) v(twin1) v(twin2) v(twin3) v(twin4)
 tran 1n 12.8u 0 5n
 
 * Take each code's capacitance from the charge drawn by the 1 V step
@@ -57,9 +59,9 @@ while code < 32
     let weight = 2^bit
     let set = floor(code/weight) - 2*floor(code/(2*weight))
     if set > 0.5
-      meas tran low min v(xdut.twin$&bit) from=$&t_from to=$&t_to > /dev/null
+      meas tran low min v(twin$&bit) from=$&t_from to=$&t_to > /dev/null
     else
-      meas tran low min v(xdut.plate$&bit) from=$&t_from to=$&t_to > /dev/null
+      meas tran low min v(plate$&bit) from=$&t_from to=$&t_to > /dev/null
     end
     if low < plate_low
       let plate_low = low

@@ -1,4 +1,4 @@
-* dg_sh sample-and-hold bank
+* dg_sh sample-and-hold switches
 
 * switch driver
 .subckt dg_sh_drv in on onb vdd vss
@@ -22,13 +22,12 @@ XMN a on b vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.35 ad=0.725 as=0.725 pd=5.58 ps
 XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twice the nfet, passes x up to 2 V; L 0.35 for leakage
 .ends dg_sh_tg
 
-* one hold capacitor with its sample switches
+* sample switches of one hold capacitor
 .subckt dg_sh_cell col top bot vb s b vdd vss
 Xds s son sonb vdd vss dg_sh_drv
 Xdb b bon bonb vdd vss dg_sh_drv
 Xts col top son sonb vdd vss dg_sh_sample
 XMB bot bon vb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bottom plate at 0.35 V, an nfet alone passes it; L 0.35 for leakage
-XC top bot sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1 $ 0.5 pF, kT/C of 91 uV per sample
 .ends dg_sh_cell
 
 * one read pair, reset on the x side and signal on the out side
@@ -40,6 +39,7 @@ Xto stop out ron ronb vdd vss dg_sh_tg
 .ends dg_sh_read
 
 .subckt dg_sh col x out vb s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls rd_h rd_l vdd vss
++ lr_top lr_bot hr_top hr_bot hs_top hs_bot ls_top ls_bot
 Xlr col lr_top lr_bot vb s_lr b_lr vdd vss dg_sh_cell
 Xhr col hr_top hr_bot vb s_hr b_hr vdd vss dg_sh_cell
 Xhs col hs_top hs_bot vb s_hs b_hs vdd vss dg_sh_cell

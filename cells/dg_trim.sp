@@ -1,14 +1,11 @@
-* Trim capacitor bank
+* dg_trim trim switches
 
-* Each bit swaps a square capacitor for a twin strip of the same perimeter, so its step is
-* the MIM area capacitance times the area difference (side - 1)^2, whatever the edge bias,
-* and the plate parasitics nearly cancel between the two. An idle plate is held at vdd
-* while rst is asserted and then floats, so it can follow hdr down without reaching vss.
-.subckt dg_trim hdr t0 t1 t2 t3 t4 rst vdd vss
+* Each bit has a switch and an idle holder on both of its plates, so the joined plate is
+* grounded and the idle one is held at vdd while rst is asserted. The idle plate then floats
+* and can follow hdr down without reaching vss.
+.subckt dg_trim plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 t0 t1 t2 t3 t4 rst vdd vss
 
 * Bit 0, 1 % of 114 fF
-XC0 hdr plate0 sky130_fd_pr__cap_mim_m3_1 W=1.765 L=1.765 MF=1 $ joined while t0 is 1
-XCT0 hdr twin0 sky130_fd_pr__cap_mim_m3_1 W=2.53 L=1 MF=1 $ joined while t0 is 0, same perimeter as XC0
 * Ground the joined plate, hold the idle one at vdd
 XMS0 plate0 t0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small drain, L=0.5 to cut leakage at 85 C
 XMST0 twin0 tb0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the plate switch
@@ -27,8 +24,6 @@ XMCP0 holdt0 rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMDP0 holdt0 t0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic, minimum size
 
 * Bit 1, 2 % of 114 fF
-XC1 hdr plate1 sky130_fd_pr__cap_mim_m3_1 W=2.075 L=2.075 MF=1 $ joined while t1 is 1
-XCT1 hdr twin1 sky130_fd_pr__cap_mim_m3_1 W=3.15 L=1 MF=1 $ joined while t1 is 0, same perimeter as XC1
 * Ground the joined plate, hold the idle one at vdd
 XMS1 plate1 t1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small drain, L=0.5 to cut leakage at 85 C
 XMST1 twin1 tb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the plate switch
@@ -47,8 +42,6 @@ XMCP1 holdt1 rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMDP1 holdt1 t1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic, minimum size
 
 * Bit 2, 4 % of 114 fF
-XC2 hdr plate2 sky130_fd_pr__cap_mim_m3_1 W=2.52 L=2.52 MF=1 $ joined while t2 is 1
-XCT2 hdr twin2 sky130_fd_pr__cap_mim_m3_1 W=4.04 L=1 MF=1 $ joined while t2 is 0, same perimeter as XC2
 * Ground the joined plate, hold the idle one at vdd
 XMS2 plate2 t2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small drain, L=0.5 to cut leakage at 85 C
 XMST2 twin2 tb2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the plate switch
@@ -67,8 +60,6 @@ XMCP2 holdt2 rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMDP2 holdt2 t2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic, minimum size
 
 * Bit 3, 8 % of 114 fF
-XC3 hdr plate3 sky130_fd_pr__cap_mim_m3_1 W=3.145 L=3.145 MF=1 $ joined while t3 is 1
-XCT3 hdr twin3 sky130_fd_pr__cap_mim_m3_1 W=5.29 L=1 MF=1 $ joined while t3 is 0, same perimeter as XC3
 * Ground the joined plate, hold the idle one at vdd
 XMS3 plate3 t3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small drain, L=0.5 to cut leakage at 85 C
 XMST3 twin3 tb3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the plate switch
@@ -87,8 +78,6 @@ XMCP3 holdt3 rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMDP3 holdt3 t3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic, minimum size
 
 * Bit 4, 16 % of 114 fF
-XC4 hdr plate4 sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03 MF=1 $ joined while t4 is 1
-XCT4 hdr twin4 sky130_fd_pr__cap_mim_m3_1 W=7.06 L=1 MF=1 $ joined while t4 is 0, same perimeter as XC4
 * Ground the joined plate, hold the idle one at vdd
 XMS4 plate4 t4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small drain, L=0.5 to cut leakage at 85 C
 XMST4 twin4 tb4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the plate switch

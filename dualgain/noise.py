@@ -51,25 +51,46 @@ def mim_parameters(header):
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
 
 
-def hold_capacitance(netlist, header):
-    """Return the hold capacitance of dg_sh from its MIM instance in the netlist."""
-    text = Path(netlist).read_text()
-    block = re.search(r"\.subckt\s+dg_sh_cell\b(.*?)\.ends", text, re.S | re.I)
+def length_um(text):
+    """Return a device length in um from a netlist value such as 7.76, 7.76u or 7.76e-06."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(u?)", text.strip(), re.I)
+    if not match:
+        raise spice.SimulationError(f"device length is not a number: {text}")
+    value = float(match.group(1))
+    if match.group(2):
+        return value
+    return value * 1e6 if value < 1e-3 else value
+
+
+def hold_capacitance(netlist, header, top="hr_top", bottom="hr_bot"):
+    """Return the MIM capacitance between the plates of one hold capacitor of dg_sh_caps."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    block = re.search(r"^\s*\.subckt\s+dg_sh_caps\b(.*?)^\s*\.ends", text, re.S | re.I | re.M)
     if not block:
-        raise spice.SimulationError("netlist has no dg_sh_cell")
-    device = re.search(r"cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)", block.group(1), re.I)
-    if not device:
-        raise spice.SimulationError("dg_sh_cell has no cap_mim_m3_1")
+        raise spice.SimulationError("netlist has no dg_sh_caps")
     area, offset = mim_parameters(header)
-    width, length = float(device.group(1)), float(device.group(2))
-    return area * (width + offset) * (length + offset)
+    total = 0.0
+    for line in block.group(1).splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not re.search(r"cap_mim_m3_1$", fields[3], re.I):
+            continue
+        if {fields[1].lower(), fields[2].lower()} != {top, bottom}:
+            continue
+        values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(fields[4:]).lower()))
+        if "w" not in values or "l" not in values:
+            raise spice.SimulationError(f"MIM device without w and l: {line.strip()}")
+        count = float(values.get("mf", values.get("m", "1")))
+        total += count * area * (length_um(values["w"]) + offset) * (length_um(values["l"]) + offset)
+    if total == 0:
+        raise spice.SimulationError(f"dg_sh_caps has no cap_mim_m3_1 between {top} and {bottom}")
+    return total
 
 
 PROBES = {"track": "v(xdut.col)", "az": "v(out)", "read": "v(out)"}
 CONTROLS = ("rst", "hdr", "s_lr", "s_hr", "s_hs", "s_ls", "b_lr", "b_hr", "b_hs", "b_ls",
             "az", "rd_h", "rd_l")
 ASSERTED = {"track": ("s_hr", "b_hr", "az"), "az": ("az",), "read": ("rd_h",)}
-TRANSFER = "mag((v(xdut.xsh.hr_top) - v(xdut.xsh.hr_bot)) / v(xdut.col))"
+TRANSFER = "mag((v(xdut.hr_top) - v(xdut.hr_bot)) / v(xdut.col))"
 
 
 def controls(phase):

@@ -81,8 +81,19 @@ def test_hold_capacitance_from_netlist(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(f".include {CASES / 'parameters_cap_high.spice'}\n")
     value = noise.hold_capacitance(CASES / "sh_netlist.spice", header)
-    expected = 2.23e-15 * (15.66 + 0.245) ** 2
+    # four units in the extracted forms, one of them with its plates the other way round
+    expected = 4 * 2.23e-15 * (7.76 + 0.245) ** 2
     assert value == pytest.approx(expected, rel=1e-9)
+    # the LG reset capacitor is one unit only
+    lone = noise.hold_capacitance(CASES / "sh_netlist.spice", header, "lr_top", "lr_bot")
+    assert lone == pytest.approx(expected / 4, rel=1e-9)
+
+
+def test_hold_capacitance_without_its_net_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {CASES / 'parameters_cap_high.spice'}\n")
+    with pytest.raises(spice.SimulationError, match="between hs_top and hs_bot"):
+        noise.hold_capacitance(CASES / "sh_netlist.spice", header, "hs_top", "hs_bot")
 
 
 def test_hold_capacitance_without_cell_fails(tmp_path):
@@ -90,7 +101,7 @@ def test_hold_capacitance_without_cell_fails(tmp_path):
     header.write_text(f".include {CASES / 'parameters_cap_high.spice'}\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* empty\n")
-    with pytest.raises(spice.SimulationError, match="dg_sh_cell"):
+    with pytest.raises(spice.SimulationError, match="dg_sh_caps"):
         noise.hold_capacitance(netlist, header)
 
 
