@@ -13,7 +13,7 @@ all: rtl gmid
 # install what the scripts and tests import, and patch for the planted faults
 deps:
 	@command -v patch >/dev/null || { apt-get update -q && apt-get install -y -q patch; }
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib gdstk
 
 # one frame at tt, both CDS outputs and a plot
 frame: deps rtl
