@@ -28,6 +28,6 @@ Xdut sn out vref vb rst hdr s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls az rd_h rd_l
 * next stage
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
-* SN held near its HG reset level; 1e15 ohm on 6 fF puts its own noise below 0.1 Hz
+* SN held at its HG reset level from the frame; 1e15 ohm on 6 fF puts its own noise below 0.1 Hz
 Rsn sn sn_level 1e15
-Vsn sn_level 0 dc 1.65 ac 1
+Vsn sn_level 0 dc {sn_level} ac 1

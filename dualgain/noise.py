@@ -98,9 +98,10 @@ def controls(phase):
     return [f"R{name} {'high' if name in ASSERTED[phase] else 'low'} {name} 1k" for name in CONTROLS]
 
 
-def noise_deck(header, netlist, phase):
-    """Return a .noise deck of the channel held in one phase by static controls."""
+def noise_deck(header, netlist, phase, sn_level):
+    """Return a .noise deck of the channel held in one phase by static controls, SN at its HG level."""
     lines = [f"* dualgain noise, {phase} phase", header, f".include {netlist}",
+             f".param sn_level={sn_level:.4f}",
              spice.inline(spice.ROOT / "bench/noise_tb.inc"), *controls(phase),
              ".control", "set noaskquit", "op",
              f"noise {PROBES[phase]} vsn dec 20 10 1g",
@@ -112,9 +113,9 @@ def noise_deck(header, netlist, phase):
     return "\n".join(lines)
 
 
-def spectrum(header, netlist, phase, folder):
+def spectrum(header, netlist, phase, folder, sn_level):
     """Return the output noise density of one phase; in track, as it reaches the hold capacitor."""
-    spice.run(noise_deck(header, netlist, phase), folder / phase, f"noise_{phase}")
+    spice.run(noise_deck(header, netlist, phase, sn_level), folder / phase, f"noise_{phase}")
     rows = spice.table(folder / phase / "spectrum.txt", 2)
     if phase != "track":
         return [(row[0], row[1]) for row in rows]
@@ -122,6 +123,26 @@ def spectrum(header, netlist, phase, folder):
     if len(transfer) != len(rows) or any(abs(a[0] / b[0] - 1) > 1e-6 for a, b in zip(rows, transfer)):
         raise spice.SimulationError("noise and transfer frequencies differ")
     return [(row[0], row[1] * gain[1]) for row, gain in zip(rows, transfer)]
+
+
+def sn_measures(frames):
+    """Return meas lines for SN at the end of the HG reset and HG signal samples of each frame."""
+    lines = []
+    for number in range(1, frames + 1):
+        lines += [f"meas tran snr{number} find v(sn) when v(s_hr)=0.9 fall={number}",
+                  f"meas tran sns{number} find v(sn) when v(s_hs)=0.9 fall={number}"]
+    return lines
+
+
+def moved_electrons(drop_dark, drop_bright, packet):
+    """Return the charge, in electrons, that leaves SN between the HG samples of a dark frame.
+
+    drop_dark and drop_bright are the falls of SN between the two samples in a dark frame and in
+    a frame with the packet, so the packet alone gives the volts per electron on SN."""
+    per_electron = (drop_bright - drop_dark) / packet
+    if not per_electron > 0:
+        raise fit.FitError(f"SN does not fall with the packet: {per_electron:g} V per electron")
+    return drop_dark / per_electron
 
 
 def main():
@@ -136,13 +157,27 @@ def main():
         kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         header = Path(header_path).read_text()
 
+        # HG gain at out and the charge moved on SN, from a dark frame and a lit one
+        log = spice.run(frame.deck(header, netlist, GAIN_PACKETS, 16, sn_measures(2)),
+                        folder, "noise_gain")
+        high, _ = frame.signals(log, 2)
+        gain = fit.slope(GAIN_PACKETS[0], high[0], GAIN_PACKETS[1], high[1])
+        if gain <= 0:
+            raise fit.FitError(f"HG gain is not positive: {gain}")
+        level = spice.values(log, ["snr1", "sns1", "snr2", "sns2"])
+        moved = moved_electrons(level["snr1"] - level["sns1"], level["snr2"] - level["sns2"],
+                                GAIN_PACKETS[1] - GAIN_PACKETS[0])
+        sn_level = level["snr1"]
+        print(f"SN at the HG reset sample: {sn_level:.4f} V, charge moved on SN between the HG "
+              f"samples of the dark frame: {moved:.1f} e-", flush=True)
+
         # follower, sink and bias through the sampling switch, two samples
-        track = integrate(spectrum(header, netlist, "track", folder), CDS_TIME)
+        track = integrate(spectrum(header, netlist, "track", folder, sn_level), CDS_TIME)
         print(f"column noise sampled twice: {math.sqrt(track) * 1e6:.1f} uV", flush=True)
 
         # amplifier at az and read
-        autozero = integrate(spectrum(header, netlist, "az", folder), READ_TIME, 0.5)
-        read = integrate(spectrum(header, netlist, "read", folder), READ_TIME, 0.5)
+        autozero = integrate(spectrum(header, netlist, "az", folder, sn_level), READ_TIME, 0.5)
+        read = integrate(spectrum(header, netlist, "read", folder, sn_level), READ_TIME, 0.5)
         print(f"az sample on x: {math.sqrt(autozero) * 1e6:.1f} uV, "
               f"read: {math.sqrt(read) * 1e6:.1f} uV", flush=True)
 
@@ -150,22 +185,22 @@ def main():
         hold = hold_capacitance(netlist, header_path)
         sampling = 2.0 * BOLTZMANN * kelvin / hold
         print(f"kT/C of two {hold * 1e15:.0f} fF samples: {math.sqrt(sampling) * 1e6:.1f} uV", flush=True)
-
-        # HG gain at out from a transient
-        high, _ = frame.run(header, netlist, GAIN_PACKETS, 16, folder, "noise_gain")
-        gain = fit.slope(GAIN_PACKETS[0], high[0], GAIN_PACKETS[1], high[1])
-        if gain <= 0:
-            raise fit.FitError(f"HG gain is not positive: {gain}")
     except (spice.SimulationError, fit.FitError, OSError) as error:
         print(f"noise estimate failed: {error}", file=sys.stderr)
         return 1
 
-    parts = {"column": track, "az": autozero, "read": read, "ktc": sampling}
-    print("hg_noise_e is an estimate from .noise plus kT/C, not a periodic noise analysis")
+    # The shot noise of N electrons that cross onto or off SN is the square root of N.
+    parts = {name: math.sqrt(power) / gain for name, power in
+             (("column", track), ("az", autozero), ("read", read), ("ktc", sampling))}
+    parts["sn"] = math.sqrt(abs(moved))
+    print("hg_noise_e is an estimate from .noise, kT/C and the shot noise of the charge moved "
+          "on SN, not a periodic noise analysis")
     print(f"hg_gain_uv = {gain * 1e6:.3f}")
-    for name, power in parts.items():
-        print(f"{name}_e = {math.sqrt(power) / gain:.2f}")
-    print(f"hg_noise_e = {math.sqrt(sum(parts.values())) / gain:.2f}")
+    print(f"sn_level_v = {sn_level:.4f}")
+    print(f"sn_moved_e = {moved:.2f}")
+    for name, value in parts.items():
+        print(f"{name}_e = {value:.2f}")
+    print(f"hg_noise_e = {math.sqrt(sum(value ** 2 for value in parts.values())):.2f}")
     return 0
 
 

@@ -165,3 +165,26 @@ def test_noise_phases_hold_the_right_switches():
     read = noise.controls("read")
     assert "Rrd_h high rd_h 1k" in read and "Raz low az 1k" in read
     assert len(noise.controls("az")) == len(noise.CONTROLS)
+
+
+def test_moved_electrons_from_two_frames():
+    # 6 fF on SN: 26.7 uV per electron; a dark fall of 0.267 mV is 10 e- leaving SN
+    per_electron = 1.602176634e-19 / 6e-15
+    dark = 10 * per_electron
+    bright = dark + 10000 * per_electron
+    assert noise.moved_electrons(dark, bright, 10000) == pytest.approx(10.0, rel=1e-9)
+    # SN rising in the dark is charge arriving, with the opposite sign
+    assert noise.moved_electrons(-dark, bright - 2 * dark, 10000) == pytest.approx(-10.0, rel=1e-9)
+
+
+def test_moved_electrons_needs_a_falling_sn():
+    with pytest.raises(fit.FitError, match="does not fall"):
+        noise.moved_electrons(1e-3, 1e-3, 10000)
+    with pytest.raises(fit.FitError, match="does not fall"):
+        noise.moved_electrons(0.3, 0.1, 10000)
+
+
+def test_sn_measures_use_each_frame_edge():
+    lines = noise.sn_measures(2)
+    assert "meas tran snr2 find v(sn) when v(s_hr)=0.9 fall=2" in lines
+    assert "meas tran sns1 find v(sn) when v(s_hs)=0.9 fall=1" in lines
