@@ -25,8 +25,15 @@ XMTP sn hdrb hdr vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd
 * lowers the gain nor lifts VGS, and col stays above the sink's saturation with SN at 0.8 V
 XMSF vdd sn col col sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt and W 2 for a low VGS at 5 uA, col at 0.2 V or more with SN at 0.8 V at ff; L 0.5 for 1/f noise
 
+* kick-down of SN as the gate opens
+* An nfet gate on SN with its channel on hdrt. When hdrt falls the channel forms and takes
+* about 0.8 fC from SN, which outweighs the hole charge that the gate's pfet releases and
+* keeps SN under vdd with tx high, where the pfet junctions and channels on SN would
+* otherwise carry charge (and its shot noise) between the two HG samples.
+XMK hdrt sn hdrt vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.54 fF of gate, pulls SN down by about 0.12 V; its junctions sit on hdrt, not on SN
+
 * storage and HDR capacitors
-XCSN sn vss sky130_fd_pr__cap_mim_m3_1 W=1.28 L=1.28 MF=1 $ 4.1 fF of the 6 fF C_SN in MIM, so the gain ratio follows the MIM corner
+XCSN sn vss sky130_fd_pr__cap_mim_m3_1 W=1.18 L=1.18 MF=1 $ 3.5 fF of the 6 fF C_SN in MIM, so the gain ratio follows the MIM corner
 XCHDR hdr vss sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57 MF=1 $ 44.6 fF, the least that keeps 500 ke- at code 0 with MIM low; the ratio sits near code 10 at tt
 
 .ends dg_pixel

@@ -1,0 +1,552 @@
+#!/usr/bin/env python3
+# dg_pixel layout
+
+import argparse
+import math
+import pathlib
+import sys
+
+import gdstk
+
+# map layer names to GDS layer and datatype
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "boundary": (235, 4),
+}
+PIN_DATATYPE = 16
+TEXT_DATATYPE = 5
+
+GRID = 0.005
+
+# keep the device rules of the primitives in one place, in um
+SD = 0.29             # source and drain length, as the schematic's ad and as
+ENDCAP = 0.13         # poly past diffusion
+CUT = 0.17            # licon and mcon
+CUT_PITCH = 0.34
+CUT_TO_GATE = 0.06
+IMPLANT = 0.125       # implant around diffusion and tap
+LVT_MARGIN = 0.18
+PAD_OFFSET = {"n": 0.275, "p": 0.32}  # gate contact centre past the diffusion edge
+PAD = 0.33            # poly around a gate licon
+LI_PAD = 0.35
+LI_MIN_LENGTH = 0.37  # keeps a one-contact strip above the li area rule
+
+
+def snap(value):
+    return round(math.floor(value / GRID + 0.5 + 1e-9) * GRID, 4)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    layer_number, datatype = LAYERS[layer]
+    box = gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                          (snap(max(x0, x1)), snap(max(y0, y1))),
+                          layer=layer_number, datatype=datatype)
+    cell.add(box)
+    return box
+
+
+def square(cell, layer, x, y, size):
+    x, y = snap(x), snap(y)
+    return rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def port(cell, layer, x0, y0, x1, y1, name):
+    layer_number = LAYERS[layer][0]
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=layer_number, datatype=PIN_DATATYPE))
+    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                         layer=layer_number, texttype=TEXT_DATATYPE))
+
+
+def cut_count(length, cut, pitch, margin):
+    return max(1, math.floor((length - 2 * margin - cut) / pitch) + 1)
+
+
+def cut_centres(start, stop, cut, pitch, margin):
+    count = cut_count(stop - start, cut, pitch, margin)
+    span = (count - 1) * pitch
+    first = snap((start + stop) / 2 - span / 2)
+    return [first + k * pitch for k in range(count)]
+
+
+def poly_contact(cell, x, y):
+    # draw the licon with its npc, poly and li pads
+    square(cell, "licon", x, y, CUT)
+    square(cell, "npc", x, y, CUT + 0.2)
+    square(cell, "poly", x, y, PAD)
+    rect(cell, "li", x - LI_PAD / 2, y - CUT / 2, x + LI_PAD / 2, y + CUT / 2)
+
+
+def mos(cell, x0, y0, w, l, kind, lvt=False, gate="top", pad_dx=0.0, implant=True):
+    """One finger with its diffusion lower left at (x0, y0), current along x."""
+    x1 = x0 + 2 * SD + l
+    rect(cell, "diff", x0, y0, x1, y0 + w)
+    if implant:
+        rect(cell, "nsdm" if kind == "n" else "psdm",
+             x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y0 + w + IMPLANT)
+
+    # draw the gate
+    gate_left = x0 + SD
+    gate_right = gate_left + l
+    centre = (gate_left + gate_right) / 2
+    rect(cell, "poly", gate_left, y0 - ENDCAP, gate_right, y0 + w + ENDCAP)
+    if lvt:
+        rect(cell, "lvtn", gate_left - LVT_MARGIN, y0 - LVT_MARGIN,
+             gate_right + LVT_MARGIN, y0 + w + LVT_MARGIN)
+
+    # contact source and drain
+    rows = cut_centres(y0, y0 + w, CUT, CUT_PITCH, 0.04)
+    columns = {"s": gate_left - CUT_TO_GATE - CUT / 2, "d": gate_right + CUT_TO_GATE + CUT / 2}
+    li_low = rows[0] - CUT / 2 - 0.08
+    li_high = rows[-1] + CUT / 2 + 0.08
+    if li_high - li_low < LI_MIN_LENGTH:
+        middle = (li_low + li_high) / 2
+        li_low, li_high = middle - LI_MIN_LENGTH / 2, middle + LI_MIN_LENGTH / 2
+    for x in columns.values():
+        for y in rows:
+            square(cell, "licon", x, y, CUT)
+        rect(cell, "li", x - CUT / 2, li_low, x + CUT / 2, li_high)
+
+    # contact the gate above or below the diffusion
+    pad = None
+    if gate in ("top", "bottom"):
+        sign = 1 if gate == "top" else -1
+        edge = y0 + w if gate == "top" else y0
+        px = centre + pad_dx
+        py = edge + sign * PAD_OFFSET[kind]
+        poly_contact(cell, px, py)
+        near = edge + sign * (PAD_OFFSET[kind] - PAD / 2)
+        rect(cell, "poly", min(gate_left, px - PAD / 2), near,
+             max(gate_right, px + PAD / 2), py + sign * PAD / 2)
+        rect(cell, "poly", gate_left, edge, gate_right, near)
+        pad = (px, py)
+
+    return {
+        "centre": centre,
+        "gate_left": gate_left,
+        "gate_right": gate_right,
+        "s": columns["s"],
+        "d": columns["d"],
+        "y": y0 + w / 2,
+        "rows": rows,
+        "li": (li_low, li_high),
+        "bottom": y0,
+        "top": y0 + w,
+        "left": x0,
+        "right": x1,
+        "pad": pad,
+    }
+
+
+def tap(cell, x0, y0, x1, y1, kind, metal=True):
+    """Tap strip with licons and li, and met1 over it if asked."""
+    rect(cell, "tap", x0, y0, x1, y1)
+    rect(cell, "psdm" if kind == "p" else "nsdm",
+         x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    horizontal = (x1 - x0) >= (y1 - y0)
+    if horizontal:
+        y = (y0 + y1) / 2
+        for x in cut_centres(x0, x1, CUT, 0.36, 0.12):
+            square(cell, "licon", x, y, CUT)
+            if metal:
+                square(cell, "mcon", x, y, CUT)
+    else:
+        x = (x0 + x1) / 2
+        for y in cut_centres(y0, y1, CUT, 0.36, 0.12):
+            square(cell, "licon", x, y, CUT)
+            if metal:
+                square(cell, "mcon", x, y, CUT)
+    rect(cell, "li", x0, y0, x1, y1)
+    if metal:
+        if horizontal:
+            rect(cell, "met1", x0, y0 - 0.045, x1, y1 + 0.045)
+        else:
+            rect(cell, "met1", x0 - 0.045, y0, x1 + 0.045, y1)
+
+
+STACK = ["li", "met1", "met2", "met3", "met4"]
+CUTS = {"met1": ("mcon", 0.17), "met2": ("via", 0.15), "met3": ("via2", 0.2), "met4": ("via3", 0.2)}
+# A met4 pad always joins a strap here, which meets the area rule for it
+PADS = {"met1": 0.32, "met2": 0.37, "met3": 0.49, "met4": 0.33}
+
+
+def stack(cell, x, y, low, high):
+    """Contact and via stack from layer low up to layer high, centred on (x, y)."""
+    levels = STACK[STACK.index(low):STACK.index(high) + 1]
+    for lower, upper in zip(levels, levels[1:]):
+        name, size = CUTS[upper]
+        square(cell, name, x, y, size)
+        square(cell, upper, x, y, PADS[upper])
+        if lower == "li":
+            square(cell, "li", x, y, CUT)
+        else:
+            square(cell, lower, x, y, PADS[lower])
+
+
+def mim(cell, x0, y0, w, l, contact=None, plate=0.14):
+    """cap_mim_m3_1 on a met3 bottom plate; via3 array to a met4 top plate, or one via3 at contact."""
+    rect(cell, "capm", x0, y0, x0 + w, y0 + l)
+    rect(cell, "met3", x0 - plate, y0 - plate, x0 + w + plate, y0 + l + plate)
+    if contact is not None:
+        square(cell, "via3", contact[0], contact[1], 0.2)
+        square(cell, "met4", contact[0], contact[1], PADS["met4"])
+        return {"box": (x0, y0, x0 + w, y0 + l), "top": ([contact[0]], [contact[1]])}
+    xs = cut_centres(x0, x0 + w, 0.2, 0.4, 0.2)
+    ys = cut_centres(y0, y0 + l, 0.2, 0.4, 0.2)
+    for x in xs:
+        for y in ys:
+            square(cell, "via3", x, y, 0.2)
+    rect(cell, "met4", xs[0] - 0.2, ys[0] - 0.2, xs[-1] + 0.2, ys[-1] + 0.2)
+    return {"box": (x0, y0, x0 + w, y0 + l), "top": (xs, ys)}
+
+
+def pixel():
+    # take device sizes from cells/dg_pixel.sp
+    w_rst_n, l_rst_n = 0.42, 0.15      # XMRN
+    w_rst_p, l_rst_p = 0.42, 4.0       # XMRP
+    w_hdr_n1, l_hdr_n1 = 0.42, 0.15    # XMHN1
+    w_hdr_p1, l_hdr_p1 = 0.42, 4.0     # XMHP1
+    w_hdr_n2, l_hdr_n2 = 0.42, 1.0     # XMHN2
+    w_hdr_p2, l_hdr_p2 = 0.84, 0.15    # XMHP2
+    w_reset, l_reset = 0.42, 0.5       # XMRST
+    w_gate_n, l_gate_n = 0.42, 0.5     # XMTN
+    w_gate_p, l_gate_p = 0.42, 0.5     # XMTP
+    w_follower, l_follower = 2.0, 0.5  # XMSF
+    w_kick, l_kick = 0.42, 0.15        # XMK
+    c_sn = 1.18                        # XCSN, W = L
+    c_hdr = 4.57                       # XCHDR, W = L
+
+    cell = gdstk.Cell("dg_pixel")
+
+    # set the rows and tracks of the drivers
+    y_rail_vss = 0.2
+    y_nfet = 1.3
+    y_pfet = 3.2
+    y_rail_vdd = 4.5
+    rail = 0.29
+    x_left = 0.3
+    track_gate_n = y_nfet + max(w_rst_n, w_hdr_n1, w_hdr_n2) + PAD_OFFSET["n"]
+    track_gate_p = y_pfet - PAD_OFFSET["p"]
+    track_mid = snap((track_gate_n + track_gate_p) / 2)
+    track_rstb = y_rail_vdd + rail / 2
+
+    # place the rst driver
+    gate_a = x_left + 0.21 + SD + l_rst_p / 2
+    mrp = mos(cell, gate_a - l_rst_p / 2 - SD, y_pfet, w_rst_p, l_rst_p, "p", gate=None, implant=False)
+    mrn = mos(cell, gate_a - l_rst_n / 2 - SD, y_nfet, w_rst_n, l_rst_n, "n", gate=None, implant=False)
+
+    # place the hdr_on driver
+    gate_b = mrp["right"] + 0.72 + SD + l_hdr_p1 / 2
+    mhp1 = mos(cell, gate_b - l_hdr_p1 / 2 - SD, y_pfet, w_hdr_p1, l_hdr_p1, "p", gate=None, implant=False)
+    mhn1 = mos(cell, gate_b - l_hdr_n1 / 2 - SD, y_nfet, w_hdr_n1, l_hdr_n1, "n", gate=None, implant=False)
+
+    # place the hdrb driver
+    gate_c = mhp1["right"] + 0.845 + SD + max(l_hdr_p2, l_hdr_n2) / 2
+    mhp2 = mos(cell, gate_c - l_hdr_p2 / 2 - SD, y_pfet, w_hdr_p2, l_hdr_p2, "p", gate=None, implant=False)
+    mhn2 = mos(cell, gate_c - l_hdr_n2 / 2 - SD, y_nfet, w_hdr_n2, l_hdr_n2, "n", gate=None, implant=False)
+
+    # cover each driver row with its implant
+    rect(cell, "psdm", mrp["left"] - IMPLANT, y_pfet - IMPLANT,
+         max(mhp1["right"], mhp2["right"]) + IMPLANT,
+         max(d["top"] for d in (mrp, mhp1, mhp2)) + IMPLANT)
+    rect(cell, "nsdm", mrn["left"] - IMPLANT, y_nfet - IMPLANT,
+         mhn2["right"] + IMPLANT, max(d["top"] for d in (mrn, mhn1, mhn2)) + IMPLANT)
+
+    # join the inverter gates in poly across the gap
+    def bridge(n_device, p_device, contact_x, contact_y, wide_below):
+        low = min(n_device["gate_left"], p_device["gate_left"], contact_x - PAD / 2)
+        high = max(n_device["gate_right"], p_device["gate_right"], contact_x + PAD / 2)
+        if wide_below:
+            rect(cell, "poly", low, n_device["top"], high, contact_y + PAD / 2)
+            rect(cell, "poly", p_device["gate_left"], contact_y, p_device["gate_right"], p_device["bottom"])
+        else:
+            rect(cell, "poly", n_device["gate_left"], n_device["top"], n_device["gate_right"], contact_y)
+            rect(cell, "poly", low, contact_y - PAD / 2, high, p_device["bottom"])
+        poly_contact(cell, contact_x, contact_y)
+
+    input_rst = (mrp["gate_left"] + 0.5, track_gate_p)
+    input_hdr_on = (mhp1["gate_left"] + 0.5, track_gate_p)
+    input_hdrb = (mhn2["gate_left"] + 0.2, track_mid)
+    bridge(mrn, mrp, *input_rst, wide_below=False)
+    bridge(mhn1, mhp1, *input_hdr_on, wide_below=False)
+    bridge(mhn2, mhp2, *input_hdrb, wide_below=True)
+
+    def li_line(x, y_from, y_to):
+        rect(cell, "li", x - CUT / 2, min(y_from, y_to), x + CUT / 2, max(y_from, y_to))
+
+    def li_run(y, x_from, x_to):
+        rect(cell, "li", min(x_from, x_to), y - CUT / 2, max(x_from, x_to), y + CUT / 2)
+
+    # join the inverter outputs in li
+    def join(n_device, p_device, y, right=None):
+        li_line(n_device["d"], n_device["li"][1], y - CUT / 2)
+        li_line(p_device["d"], p_device["li"][0], y + CUT / 2)
+        li_run(y, min(n_device["d"], p_device["d"]) - CUT / 2,
+               max(n_device["d"], p_device["d"]) + CUT / 2 if right is None else right)
+
+    hdrt_x = mhn2["right"] + 0.2
+    join(mrn, mrp, track_mid)
+    join(mhn1, mhp1, track_mid, right=input_hdrb[0])
+    join(mhn2, mhp2, track_gate_n, right=hdrt_x + CUT / 2)
+
+    # Stack the SN devices in one deep n-well. The follower sits in a p-well on col above,
+    # the HDR nfet and the kick-down nfet in a p-well on vss below, and the two pfets on one
+    # SN diffusion in the n-well between, so SN is a single short li line.
+    x_sn = mhn2["right"] + 0.34 + 3.6
+    pad_p = PAD_OFFSET["p"]
+    pad_n = PAD_OFFSET["n"]
+    endcap_gap = ENDCAP + 0.21 + PAD / 2
+    top_follower = min(y_rail_vdd - 0.18 - 0.34, y_rail_vdd - 2 * IMPLANT - 0.38)
+    y_sn = snap(top_follower - w_follower - pad_n - endcap_gap - w_gate_p)
+
+    # place the pfets on the shared SN diffusion, gate contacts 0.3 um off the SN line
+    pad_tp = min(x_sn - CUT / 2 - 0.3 - LI_PAD / 2, x_sn - CUT / 2 - CUT_TO_GATE - l_gate_p / 2)
+    mtp = mos(cell, x_sn - CUT / 2 - CUT_TO_GATE - l_gate_p - SD, y_sn, w_gate_p, l_gate_p, "p",
+              gate="bottom", pad_dx=pad_tp - (x_sn - CUT / 2 - CUT_TO_GATE - l_gate_p / 2))
+    pad_rst = max(x_sn + CUT / 2 + 0.3 + LI_PAD / 2, x_sn + CUT / 2 + CUT_TO_GATE + l_reset / 2)
+    mrst = mos(cell, x_sn + CUT / 2 + CUT_TO_GATE - SD, y_sn, w_reset, l_reset, "p",
+               gate="bottom", pad_dx=pad_rst - (x_sn + CUT / 2 + CUT_TO_GATE + l_reset / 2))
+
+    # place the HDR nfet below, its gate clear of the pfet gate contacts
+    y_tn = snap(y_sn - pad_p - PAD / 2 - 0.21 - ENDCAP - w_gate_n)
+    mtn = mos(cell, x_sn - CUT / 2 - CUT_TO_GATE - l_gate_n - SD, y_tn, w_gate_n, l_gate_n, "n",
+              gate="bottom", implant=False)
+
+    # place the kick-down nfet beside it, gate contact clear of the reset pfet's npc
+    y_kick = snap(mrst["pad"][1] - (CUT + 0.2) - 0.27 - pad_n - w_kick)
+    x_kick = mtn["right"] + 0.27
+    pad_kick = max(x_sn + CUT / 2 + 0.19 + PAD / 2, x_kick + SD + l_kick / 2 - 0.35)
+    mk = mos(cell, x_kick, y_kick, w_kick, l_kick, "n", gate="top",
+             pad_dx=pad_kick - (x_kick + SD + l_kick / 2), implant=False)
+    rect(cell, "nsdm", mtn["left"] - IMPLANT, min(y_tn, y_kick) - IMPLANT, mk["right"] + IMPLANT,
+         max(mtn["top"], mk["top"]) + IMPLANT)
+
+    # place the follower above, its gate contact on the SN line
+    y_sf = snap(y_sn + w_gate_p + endcap_gap + pad_n)
+    msf = mos(cell, x_sn - l_follower / 2 - SD, y_sf, w_follower, l_follower, "n", lvt=True,
+              gate="bottom")
+
+    # tie the col well, the vss well and the n-well between them
+    col_tap = (msf["right"] + 0.27, y_sf, msf["right"] + 0.56, y_sf + w_follower)
+    vss_tap = (mtn["left"] - 0.56, y_tn, mtn["left"] - 0.27, y_tn + w_gate_n)
+    vdd_tap = (mrst["right"] + 0.415, y_sn, mrst["right"] + 0.705, y_sn + w_reset)
+    tap(cell, *col_tap, "p")
+    tap(cell, *vss_tap, "p")
+    tap(cell, *vdd_tap, "n")
+
+    # draw the deep n-well, its ring and the two p-wells
+    strip_low = y_sn - max(0.18, 0.84 - 0.18 - max(w_gate_p, w_reset))
+    strip_high = y_sn + max(w_gate_p, w_reset) + 0.18
+    hole_col = (msf["left"] - 0.34, strip_high, col_tap[2] + 0.2, y_sf + w_follower + 0.34)
+    hole_vss = (vss_tap[0] - 0.2, min(mtn["pad"][1] - PAD / 2 - 0.2, y_kick - 0.34, y_tn - 0.34),
+                mk["right"] + 0.34, strip_low)
+    holes = [hole_col, hole_vss]
+    deep = (min(h[0] for h in holes) - 1.03, min(h[1] for h in holes) - 1.03,
+            max(h[2] for h in holes) + 1.03, max(h[3] for h in holes) + 1.03)
+    outer = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
+    rect(cell, "dnwell", *deep)
+    well = gdstk.boolean(gdstk.rectangle(outer[:2], outer[2:]),
+                         [gdstk.rectangle(h[:2], h[2:]) for h in holes], "not",
+                         layer=LAYERS["nwell"][0], datatype=LAYERS["nwell"][1])
+    for polygon in well:
+        cell.add(polygon)
+    well_top = y_rail_vdd + rail + 0.21
+    rect(cell, "nwell", x_left - 0.1, y_pfet - 0.3, outer[0] + 0.5, well_top)
+
+    # lay the supply rails
+    vss_end = outer[0] - 0.3
+    tap(cell, x_left, y_rail_vss, vss_end, y_rail_vss + rail, "p")
+    tap(cell, x_left + 0.08, y_rail_vdd, outer[2] - 0.3, y_rail_vdd + rail, "n")
+
+    # tie the driver sources to the rails
+    for device in (mrn, mhn1, mhn2):
+        li_line(device["s"], device["li"][1], y_rail_vss)
+    for device in (mrp, mhp1, mhp2):
+        li_line(device["s"], device["li"][0], y_rail_vdd + rail)
+
+    # run SN from the HDR nfet to the follower gate, with a branch to the kick-down gate
+    li_line(x_sn, mtn["li"][0], msf["pad"][1] + CUT / 2)
+    li_run(mk["pad"][1], x_sn, mk["pad"][0])
+
+    # join the hdr sides of the HDR gate in met1
+    for device in (mtp, mtn):
+        square(cell, "mcon", device["s"], device["y"], CUT)
+    rect(cell, "met1", mtp["s"] - 0.115, mtn["y"] - 0.145, mtp["s"] + 0.115, mtp["y"] + 0.145)
+    rect(cell, "met1", mtn["s"] - 0.115, mtn["y"] - 0.145, mtp["s"] + 0.115, mtn["y"] + 0.145)
+
+    # tie the follower drain to the vdd rail and its source to its body tap
+    li_line(msf["s"], msf["li"][0], y_rail_vdd + rail)
+    rect(cell, "li", msf["d"] - CUT / 2, y_sf + w_follower - 0.3, col_tap[2], y_sf + w_follower)
+
+    # tie the reset pfet source to the well tap and on to the vdd rail
+    rect(cell, "li", mrst["d"] - CUT / 2, mrst["li"][0], vdd_tap[0], mrst["li"][1])
+    vdd_x = (vdd_tap[0] + vdd_tap[2]) / 2
+    rect(cell, "met1", vdd_x - 0.19, vdd_tap[1], vdd_x + 0.19, y_rail_vdd + rail)
+
+    # run the vss well tap out to the vss rail
+    vss_x = (vss_tap[0] + vss_tap[2]) / 2
+    vss_y = (vss_tap[1] + vss_tap[3]) / 2
+    jog_x = vss_end - 0.3
+    rect(cell, "met1", jog_x - 0.115, vss_y - 0.115, vss_x, vss_y + 0.115)
+    rect(cell, "met1", jog_x - 0.115, vss_y - 0.115, jog_x + 0.115, y_rail_vss + rail / 2)
+
+    # route rstb over the vdd rail to the reset pfet
+    rstb_x = (mrn["d"] + mrp["d"]) / 2
+    rstb_drop = vdd_tap[2] + 0.45
+    stack(cell, rstb_x, track_mid, "li", "met2")
+    li_run(mrst["pad"][1], mrst["pad"][0], rstb_drop)
+    stack(cell, rstb_drop, mrst["pad"][1], "li", "met2")
+    rect(cell, "met2", rstb_x - 0.07, track_mid, rstb_x + 0.07, track_rstb)
+    rect(cell, "met2", rstb_x - 0.07, track_rstb - 0.07, rstb_drop + 0.07, track_rstb + 0.07)
+    rect(cell, "met2", rstb_drop - 0.07, mrst["pad"][1], rstb_drop + 0.07, track_rstb)
+
+    # route hdrb to the pfet of the HDR gate
+    hdrb_x = mhp1["d"] + 0.45
+    hdrb_drop = mtp["s"] - 0.66
+    stack(cell, hdrb_x, track_mid, "li", "met2")
+    li_run(mtp["pad"][1], mtp["pad"][0], hdrb_drop)
+    stack(cell, hdrb_drop, mtp["pad"][1], "li", "met2")
+    rect(cell, "met2", hdrb_x, track_mid - 0.07, hdrb_drop + 0.07, track_mid + 0.07)
+    rect(cell, "met2", hdrb_drop - 0.07, mtp["pad"][1], hdrb_drop + 0.07, track_mid)
+
+    # route hdrt under the rows to the HDR and kick-down nfets
+    hdrt_drop = mtn["pad"][0] - 1.7
+    stack(cell, hdrt_x, track_gate_n, "li", "met2")
+    li_run(mtn["pad"][1], mk["d"] + CUT / 2, hdrt_drop)
+    for side in ("s", "d"):
+        li_line(mk[side], mk["li"][0], mtn["pad"][1])
+    stack(cell, hdrt_drop, mtn["pad"][1], "li", "met2")
+    rect(cell, "met2", hdrt_x - 0.07, mtn["pad"][1], hdrt_x + 0.07, track_gate_n)
+    rect(cell, "met2", hdrt_x - 0.07, mtn["pad"][1] - 0.07, hdrt_drop, mtn["pad"][1] + 0.07)
+
+    # take hdr and SN up to met4
+    hdr_stack = (mtp["s"], snap(y_sn - 0.1))
+    stack(cell, hdr_stack[0], hdr_stack[1], "met1", "met4")
+    sn_stack = msf["pad"]
+    stack(cell, sn_stack[0], sn_stack[1], "li", "met4")
+
+    # place the SN capacitor beside the follower, one via3 at its near edge
+    sn_cap_x0 = sn_stack[0] + PADS["met3"] / 2 + 1.35
+    via_x = sn_cap_x0 + 0.24
+    mim(cell, sn_cap_x0, sn_stack[1] - c_sn / 2, c_sn, c_sn, contact=(via_x, sn_stack[1]))
+    rect(cell, "met4", sn_stack[0], sn_stack[1] - 0.15, via_x, sn_stack[1] + 0.15)
+
+    # run its plate under the vss well to the well tap
+    plate_low = sn_stack[1] - c_sn / 2 - 0.14
+    route_x = sn_cap_x0 + c_sn - 0.36
+    route_y = hole_vss[1] - 0.3
+    rect(cell, "met3", route_x - 0.25, route_y - 0.25, route_x + 0.25, plate_low)
+    rect(cell, "met3", vss_x - 0.25, route_y - 0.25, route_x + 0.25, route_y + 0.25)
+    rect(cell, "met3", vss_x - 0.25, route_y, vss_x + 0.25, vss_y)
+    stack(cell, vss_x, vss_y, "met1", "met3")
+
+    # place the HDR capacitor over the drivers, its plate on the vss rail
+    hdr_cap_x0 = min(hdr_stack[0], vss_x) - PADS["met3"] / 2 - 1.35 - c_hdr
+    hdr_cap_y0 = well_top - 0.14 - c_hdr
+    hdr_cap = mim(cell, hdr_cap_x0, hdr_cap_y0, c_hdr, c_hdr)
+    plate_bottom = y_rail_vss - 0.6
+    rect(cell, "met3", hdr_cap_x0 - 0.14, plate_bottom, hdr_cap_x0 + c_hdr + 0.14, hdr_cap_y0)
+    for x in cut_centres(hdr_cap_x0, min(hdr_cap_x0 + c_hdr, jog_x - 0.5), 0.37, 0.9, 0.2):
+        stack(cell, x, y_rail_vss + rail / 2, "met1", "met2")
+        stack(cell, x, plate_bottom + 0.245, "met2", "met3")
+        rect(cell, "met2", x - 0.185, plate_bottom + 0.245, x + 0.185, y_rail_vss + rail / 2)
+    xs, ys = hdr_cap["top"]
+    rect(cell, "met4", xs[-1] - 0.2, hdr_stack[1] - 0.15, xs[-1] + 0.2, ys[0])
+    rect(cell, "met4", xs[-1] - 0.2, hdr_stack[1] - 0.15, hdr_stack[0], hdr_stack[1] + 0.15)
+
+    # label the ports
+    def met1_port(x, y, name, half=0.1):
+        port(cell, "met1", x - half, y - half, x + half, y + half, name)
+
+    for name, (x, y) in (("rst", input_rst), ("hdr_on", input_hdr_on)):
+        stack(cell, x, y, "li", "met1")
+        met1_port(x, y, name)
+    met1_port(mtp["s"], (mtp["y"] + mtn["y"]) / 2 - 0.3, "hdr")
+    met1_port(sn_stack[0], sn_stack[1], "sn")
+    met1_port((col_tap[0] + col_tap[2]) / 2, (col_tap[1] + col_tap[3]) / 2, "col")
+    met1_port(x_left + 0.3, y_rail_vss + rail / 2, "vss")
+    met1_port(x_left + 0.4, y_rail_vdd + rail / 2, "vdd")
+
+    # mark the outline
+    box = cell.bounding_box()
+    rect(cell, "boundary", box[0][0], box[0][1], box[1][0], box[1][1])
+    return cell
+
+
+def plot(cell, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Polygon
+
+    style = [
+        ("dnwell", "#c9b8e8", 0.5), ("nwell", "#f2e6a0", 0.5), ("diff", "#3fa34d", 0.8),
+        ("tap", "#2d6a4f", 0.8), ("poly", "#d62828", 0.7), ("li", "#5c7cfa", 0.45),
+        ("met1", "#1864ab", 0.35), ("met2", "#e67700", 0.35), ("met3", "#868e96", 0.25),
+        ("capm", "#495057", 0.35), ("met4", "#ae3ec9", 0.25),
+    ]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    figure, axes = plt.subplots(figsize=(10, 10 * (y1 - y0) / (x1 - x0) + 0.8), dpi=100)
+    for name, colour, alpha in style:
+        layer, datatype = LAYERS[name]
+        for polygon in cell.get_polygons(layer=layer, datatype=datatype):
+            axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour,
+                                   edgecolor="none", alpha=alpha))
+    for label in cell.labels:
+        axes.annotate(label.text, label.origin, fontsize=7, ha="center", va="center",
+                      bbox={"boxstyle": "round,pad=0.15", "fc": "white", "ec": "none", "alpha": 0.8})
+    axes.set_xlim(x0 - 0.3, x1 + 0.3)
+    axes.set_ylim(y0 - 0.3, y1 + 0.3)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title("dg_pixel", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Description": "Generated by layout/pixel.py --png"})
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw dg_pixel")
+    parser.add_argument("--out", default="build/layout/dg_pixel.gds")
+    parser.add_argument("--png", nargs="?", const="doc/layout_dg_pixel.png")
+    arguments = parser.parse_args()
+
+    cell = pixel()
+    library = gdstk.Library("dg_pixel", unit=1e-6, precision=1e-9)
+    library.add(cell)
+    out = pathlib.Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"wrote {out}: cell dg_pixel, {x1 - x0:.2f} x {y1 - y0:.2f} um, "
+          f"{len(cell.polygons)} shapes, {len(cell.labels)} labels")
+
+    if arguments.png:
+        png = pathlib.Path(arguments.png)
+        png.parent.mkdir(parents=True, exist_ok=True)
+        plot(cell, png)
+        print(f"wrote {png} ({png.stat().st_size // 1024} kB)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
