@@ -5,10 +5,11 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
 include mk/gmid.mk
+include mk/layout.mk
 
 .PHONY: all deps frame test pytest signoff pending clean
 
-all: rtl gmid
+all: rtl gmid layout
 
 # install what the scripts and tests import, and patch for the planted faults
 deps:
