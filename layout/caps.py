@@ -71,7 +71,7 @@ def via_stack(cell, x, y, bottom, top, width=0, height=0):
              x + w / 2 + enclose_above, y + h / 2 + enclose_above)
 
 
-def mim(cell, x, y, w, l, contacts=(), plate=0.2):
+def mim(cell, x, y, w, l, contacts=(), plate=0.14):
     """cap_mim_m3_1 with its lower left corner at (x, y).
 
     The met3 bottom plate encloses capm by `plate`. Each box of `contacts` (absolute, at least
@@ -99,22 +99,22 @@ def dummy(cell, x, y, w, l, side):
     ledge = 1.0
     if side == "left":
         mim(cell, x, y, w, l, [(x + 0.3, y + l / 2 - 0.1, x + 0.5, y + l / 2 + 0.1)])
-        rect(cell, "met3", x - ledge, y - 0.2, x, y + l + 0.2)
+        rect(cell, "met3", x - ledge, y - 0.14, x, y + l + 0.14)
         rect(cell, "via3", x - 0.7, y + l / 2 - 0.1, x - 0.5, y + l / 2 + 0.1)
         rect(cell, "met4", x - 0.8, y + l / 2 - 0.2, x + 0.6, y + l / 2 + 0.2)
     elif side == "right":
         mim(cell, x, y, w, l, [(x + w - 0.5, y + l / 2 - 0.1, x + w - 0.3, y + l / 2 + 0.1)])
-        rect(cell, "met3", x + w, y - 0.2, x + w + ledge, y + l + 0.2)
+        rect(cell, "met3", x + w, y - 0.14, x + w + ledge, y + l + 0.14)
         rect(cell, "via3", x + w + 0.5, y + l / 2 - 0.1, x + w + 0.7, y + l / 2 + 0.1)
         rect(cell, "met4", x + w - 0.6, y + l / 2 - 0.2, x + w + 0.8, y + l / 2 + 0.2)
     elif side == "top":
         mim(cell, x, y, w, l, [(x + w / 2 - 0.1, y + l - 0.5, x + w / 2 + 0.1, y + l - 0.3)])
-        rect(cell, "met3", x - 0.2, y + l, x + w + 0.2, y + l + ledge)
+        rect(cell, "met3", x - 0.14, y + l, x + w + 0.14, y + l + ledge)
         rect(cell, "via3", x + w / 2 - 0.1, y + l + 0.5, x + w / 2 + 0.1, y + l + 0.7)
         rect(cell, "met4", x + w / 2 - 0.2, y + l - 0.6, x + w / 2 + 0.2, y + l + 0.8)
     else:
         mim(cell, x, y, w, l, [(x + w / 2 - 0.1, y + 0.3, x + w / 2 + 0.1, y + 0.5)])
-        rect(cell, "met3", x - 0.2, y - ledge, x + w + 0.2, y)
+        rect(cell, "met3", x - 0.14, y - ledge, x + w + 0.14, y)
         rect(cell, "via3", x + w / 2 - 0.1, y - 0.7, x + w / 2 + 0.1, y - 0.5)
         rect(cell, "met4", x + w / 2 - 0.2, y - 0.8, x + w / 2 + 0.2, y + 0.6)
 
@@ -162,7 +162,7 @@ def sh_caps():
             low, high = span(UNIT - 0.9, UNIT + PAIR_GAP + 0.9)
             rect(cell, "met4", stub - 0.6, low, stub + 0.6, high)
             low, high = span(0, 2 * UNIT + PAIR_GAP)
-            rect(cell, "met3", x - 0.2, low - 0.2, x + UNIT + 0.2, high + 0.2)
+            rect(cell, "met3", x - 0.14, low - 0.14, x + UNIT + 0.14, high + 0.14)
 
             # Drop a tab and a met2 stub to the bottom track, and a met5 stub to the top track
             near = sign * edge
@@ -202,7 +202,7 @@ def sh_caps():
     x1 = 3 * pitch + UNIT - 1.5 + 0.6
     for name, y in track_y.items():
         rect(cell, "met4", x0, y - 0.3, x1, y + 0.3)
-        rect(cell, "met3", x0, y - 0.25, x1, y + 0.25)
+        rect(cell, "met3", x0, y - 0.17, x1, y + 0.17)
         label(cell, f"{name}_top", x0 + 0.3, y + 0.15, "met4")
         label(cell, f"{name}_bot", x0 + 0.3, y - 0.15, "met3")
     return cell
@@ -241,9 +241,9 @@ def trim_caps():
     for name, net, w, l in devices:
         middle = x + w / 2
         mim(cell, x, 0, w, l, [(middle - 0.1, l - 0.5, middle + 0.1, l - 0.3)])
-        rect(cell, "met3", middle - 0.25, -0.2, middle + 0.25, -0.2 - TRIM_STUB)
+        rect(cell, "met3", middle - 0.25, -0.14, middle + 0.25, -0.14 - TRIM_STUB)
         if net not in seen:
-            label(cell, net, middle, -0.2 - TRIM_STUB + 0.25, "met3")
+            label(cell, net, middle, -0.14 - TRIM_STUB + 0.25, "met3")
             seen.add(net)
         rect(cell, "met4", middle - 0.2, l - 0.6, middle + 0.2, bus)
         x += w + TRIM_GAP
