@@ -22,7 +22,7 @@ LAYERS = {
 VIAS = {
     "via2": ("met2", "met3", 0.2, 0.2, 0.1, 0.1),
     "via3": ("met3", "met4", 0.2, 0.2, 0.1, 0.1),
-    "via4": ("met4", "met5", 0.8, 0.8, 0.2, 0.32),
+    "via4": ("met4", "met5", 0.8, 0.8, 0.2, 0.4),
 }
 
 GRID = 0.005
@@ -100,22 +100,22 @@ def dummy(cell, x, y, w, l, side):
     if side == "left":
         mim(cell, x, y, w, l, [(x + 0.3, y + l / 2 - 0.1, x + 0.5, y + l / 2 + 0.1)])
         rect(cell, "met3", x - ledge, y - 0.14, x, y + l + 0.14)
-        rect(cell, "via3", x - 0.7, y + l / 2 - 0.1, x - 0.5, y + l / 2 + 0.1)
+        via_stack(cell, x - 0.6, y + l / 2, "met3", "met4")
         rect(cell, "met4", x - 0.8, y + l / 2 - 0.2, x + 0.6, y + l / 2 + 0.2)
     elif side == "right":
         mim(cell, x, y, w, l, [(x + w - 0.5, y + l / 2 - 0.1, x + w - 0.3, y + l / 2 + 0.1)])
         rect(cell, "met3", x + w, y - 0.14, x + w + ledge, y + l + 0.14)
-        rect(cell, "via3", x + w + 0.5, y + l / 2 - 0.1, x + w + 0.7, y + l / 2 + 0.1)
+        via_stack(cell, x + w + 0.6, y + l / 2, "met3", "met4")
         rect(cell, "met4", x + w - 0.6, y + l / 2 - 0.2, x + w + 0.8, y + l / 2 + 0.2)
     elif side == "top":
         mim(cell, x, y, w, l, [(x + w / 2 - 0.1, y + l - 0.5, x + w / 2 + 0.1, y + l - 0.3)])
         rect(cell, "met3", x - 0.14, y + l, x + w + 0.14, y + l + ledge)
-        rect(cell, "via3", x + w / 2 - 0.1, y + l + 0.5, x + w / 2 + 0.1, y + l + 0.7)
+        via_stack(cell, x + w / 2, y + l + 0.6, "met3", "met4")
         rect(cell, "met4", x + w / 2 - 0.2, y + l - 0.6, x + w / 2 + 0.2, y + l + 0.8)
     else:
         mim(cell, x, y, w, l, [(x + w / 2 - 0.1, y + 0.3, x + w / 2 + 0.1, y + 0.5)])
         rect(cell, "met3", x - 0.14, y - ledge, x + w + 0.14, y)
-        rect(cell, "via3", x + w / 2 - 0.1, y - 0.7, x + w / 2 + 0.1, y - 0.5)
+        via_stack(cell, x + w / 2, y - 0.6, "met3", "met4")
         rect(cell, "met4", x + w / 2 - 0.2, y - 0.8, x + w / 2 + 0.2, y + 0.6)
 
 
@@ -127,7 +127,8 @@ PAIR_GAP = 1.0
 TRACK_PITCH = 3.2
 CHANNEL = 13.2
 
-# Units of each column: the upper two rows, then the lower two
+# Capacitor of each column, above and below the channel. The lower half mirrors the upper
+# one, so the four units of every capacitor share the centre of the array.
 UPPER = ["hr", "lr", "ls", "hs"]
 LOWER = ["hs", "ls", "lr", "hr"]
 TRACKS = ["hr", "lr", "ls", "hs"]
@@ -137,7 +138,6 @@ def sh_caps():
     cell = gdstk.Cell("dg_sh_caps")
     pitch = UNIT + COLUMN_GAP
     edge = CHANNEL / 2
-    upper_bottom = edge
     upper_top = edge + 2 * UNIT + PAIR_GAP
     track_y = {name: edge - 1.8 - k * TRACK_PITCH for k, name in enumerate(TRACKS)}
 
@@ -152,8 +152,8 @@ def sh_caps():
                 return sorted((sign * (edge + d0), sign * (edge + d1)))
 
             # Contact the near unit at both ends and the far unit at its inner end
-            near_low, near_high = span(0, UNIT)
-            far_low, far_high = span(UNIT + PAIR_GAP, 2 * UNIT + PAIR_GAP)
+            near_low = span(0, UNIT)[0]
+            far_low = span(UNIT + PAIR_GAP, 2 * UNIT + PAIR_GAP)[0]
             pads = [span(0.3, 0.7), span(UNIT - 0.9, UNIT - 0.3)]
             mim(cell, x, near_low, UNIT, UNIT,
                 [(stub - 0.5, low, stub + 0.5, high) for low, high in pads])
@@ -167,16 +167,15 @@ def sh_caps():
             # Drop a tab and a met2 stub to the bottom track, and a met5 stub to the top track
             near = sign * edge
             rect(cell, "met3", stub - 0.5, near, stub + 0.5, near - sign * 1.0)
-            rect(cell, "via2", stub - 0.1, near - sign * 0.6, stub + 0.1, near - sign * 0.8)
-            rect(cell, "met2", stub - 0.25, near - sign * 0.5, stub + 0.25, y_track - sign * 0.25)
-            rect(cell, "via2", stub - 0.1, y_track - 0.1, stub + 0.1, y_track + 0.1)
+            via_stack(cell, stub, near - sign * 0.7, "met2", "met3")
+            rect(cell, "met2", stub - 0.2, near - sign * 0.7, stub + 0.2, y_track)
+            via_stack(cell, stub, y_track, "met2", "met3")
             # Keep via4 off the via3 cuts: Magic does not stack a via4 on a MIM contact
             pad = near + sign * 1.4
             rect(cell, "met4", stub - 0.6, near + sign * 0.2, stub + 0.6, pad + sign * 0.6)
-            rect(cell, "via4", stub - 0.4, pad - 0.4, stub + 0.4, pad + 0.4)
-            rect(cell, "met5", stub - 0.8, pad + sign * 0.75, stub + 0.8, y_track - sign * 0.75)
-            rect(cell, "via4", stub - 0.4, y_track - 0.4, stub + 0.4, y_track + 0.4)
-            rect(cell, "met4", stub - 0.6, y_track - 0.6, stub + 0.6, y_track + 0.6)
+            via_stack(cell, stub, pad, "met4", "met5")
+            rect(cell, "met5", stub - 0.8, pad, stub + 0.8, y_track)
+            via_stack(cell, stub, y_track, "met4", "met5")
 
     # Ring the array with shorted dummies
     left = -pitch
@@ -191,7 +190,7 @@ def sh_caps():
     # spacing of unrelated bottom plates
     for low, high in ((rows[2], rows[1] + UNIT), (rows[4], rows[3] + UNIT)):
         for x in (left, right):
-            rect(cell, "met3", x - 0.2, low, x + UNIT + 0.2, high)
+            rect(cell, "met3", x - 0.14, low, x + UNIT + 0.14, high)
     for column in range(-1, 5):
         dummy(cell, column * pitch, rows[0], UNIT, UNIT, "top")
         dummy(cell, column * pitch, rows[5], UNIT, UNIT, "bottom")
