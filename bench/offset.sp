@@ -9,11 +9,14 @@ offset: dark frame, CDS outputs against the outside vref
 .param packet6=0 packet7=0 packet8=0 packet9=0 packet10=0
 
 .control
-save v(out) v(az) v(valid_h) v(valid_l) v(vref)
+save v(out) v(az) v(valid_h) v(valid_l) v(vref) v(rd_h) v(rd_l)
++ v(xdut.lr_top) v(xdut.lr_bot) v(xdut.hr_top) v(xdut.hr_bot)
++ v(xdut.hs_top) v(xdut.hs_bot) v(xdut.ls_top) v(xdut.ls_bot)
 tran 2n 12.9u
 
 * out and X0 against vref
 meas tran x0h find v(out) when v(az)=0.9 fall=1
+meas tran x0l find v(out) when v(az)=0.9 fall=2
 meas tran outh find v(out) when v(valid_h)=0.9 fall=1
 meas tran outl find v(out) when v(valid_l)=0.9 fall=1
 meas tran vrefh find v(vref) when v(valid_h)=0.9 fall=1
@@ -23,5 +26,27 @@ let x0_offset = (x0h - vrefh) * 1e3
 echo "hg_offset_mv = $&hg_offset"
 echo "lg_offset_mv = $&lg_offset"
 echo "x0_offset_mv = $&x0_offset"
+
+* split each offset into the amplifier (X0), the held samples and the stack
+let hr = v(xdut.hr_top) - v(xdut.hr_bot)
+let hs = v(xdut.hs_top) - v(xdut.hs_bot)
+let lr = v(xdut.lr_top) - v(xdut.lr_bot)
+let ls = v(xdut.ls_top) - v(xdut.ls_bot)
+meas tran t_rdh when v(rd_h)=0.9 rise=1
+meas tran t_rdl when v(rd_l)=0.9 rise=1
+meas tran hr_held find hr at=t_rdh
+meas tran hs_held find hs at=t_rdh
+meas tran lr_held find lr at=t_rdl
+meas tran ls_held find ls at=t_rdl
+let hg_sample = (hs_held - hr_held) * 1e3
+let lg_sample = (ls_held - lr_held) * 1e3
+let hg_stack = (outh - x0h) * 1e3 - hg_sample
+let lg_stack = (outl - x0l) * 1e3 - lg_sample
+let lg_x0 = (x0l - vrefh) * 1e3
+echo "hg_sample_mv = $&hg_sample"
+echo "hg_stack_mv = $&hg_stack"
+echo "lg_x0_mv = $&lg_x0"
+echo "lg_sample_mv = $&lg_sample"
+echo "lg_stack_mv = $&lg_stack"
 .endc
 .end

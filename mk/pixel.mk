@@ -1,4 +1,0 @@
-# Pixel layout and its picture
-.PHONY: layout-pixel
-layout-pixel:
-	python3 layout/pixel.py --png
