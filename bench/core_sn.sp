@@ -12,10 +12,13 @@ Rvdd vdd_source vdd 1
 
 * load col with the column sink, its bias and one hold capacitor
 * hdr carries only C_HDR0 here. The HDR gate is open while SN is read, so the trim bank
-* would change the coupling from SN by well under 1 %.
+* would change the coupling from SN by well under 1 %. The sink is the device of dg_colbias
+* with the diode copy and 5 uA that dg_bias gives it, placed here as kit devices because
+* those cells are not drawn.
 Xdut sn hdr col rst hdr_on vdd 0 dg_pixel
-Xcolbias col vbcol 0 dg_colbias
-Xbias vbn vbp vcn vcp vbcol vdd 0 dg_bias
+XMsink col vbcol 0 0 sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcopy vbcol vbcol 0 0 sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Ibias vdd vbcol 5u
 XChold col 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 
 * collect the packet well before the transfer

@@ -14,9 +14,7 @@ Xshcaps lr_top lr_bot hr_top hr_bot hs_top hs_bot ls_top ls_bot dg_sh_caps
 Xcds x out vref az vbn vbp vcn vcp vdd vss dg_cds
 Xbias vbn vbp vcn vcp vbcol vdd vss dg_bias
 
-* estimated wire loads until the core is drawn
-Cw_sn sn vss 0.2f
-Cw_hdr hdr vss 1f
+* estimated wire loads of the nets outside the drawn core
 Cw_col col vss 20f
 Cw_x x vss 5f
 Cw_out out vss 10f
