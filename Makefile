@@ -6,6 +6,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 include mk/rtl.mk
 include mk/gmid.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 .PHONY: all deps frame test pytest signoff pending clean
 
@@ -17,7 +18,7 @@ deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib gdstk
 
 # one frame at tt, both CDS outputs and a plot
-frame: deps rtl
+frame: deps rtl layout
 	signoff sim signoff/dualgain.toml frame --corner tt
 	$(PYTHON) -m dualgain.plot build/signoff/dualgain.sim.frame/spec/frame/tt/frame.txt build/frame.png
 
@@ -26,14 +27,20 @@ test: deps all pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+# Run the configurations side by side, then print each log whole.
+signoff: rtl layout
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; status=$$?; \
-	  cat build/$$(basename $$config .toml).signoff.log; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
-	  [ $$status -eq 0 ] || exit 1; \
-	done
+	  ( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/$$name.signoff.log; \
+	  tail -n 1 build/$$name.signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	  [ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
