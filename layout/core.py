@@ -1,43 +1,30 @@
 #!/usr/bin/env python3
-# dg_pixel layout
+# dualgain drawn core
 
-import argparse
 import math
 import pathlib
+import re
 import sys
 
 import gdstk
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout"
+
 # map layer names to GDS layer and datatype
 LAYERS = {
-    "dnwell": (64, 18),
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "npc": (95, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "lvtn": (125, 44),
-    "li": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via": (68, 44),
-    "met2": (69, 20),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "via3": (70, 44),
-    "met4": (71, 20),
-    "capm": (89, 44),
-    "boundary": (235, 4),
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "capm": (89, 44), "boundary": (235, 4),
 }
 PIN_DATATYPE = 16
 TEXT_DATATYPE = 5
-
 GRID = 0.005
 
-# keep the device rules of the primitives in one place, in um
+# keep the device rules in one place, in um
 SD = 0.29             # source and drain length, as the schematic's ad and as
 ENDCAP = 0.13         # poly past diffusion
 CUT = 0.17            # licon and mcon
@@ -49,6 +36,18 @@ PAD_OFFSET = {"n": 0.275, "p": 0.32}  # gate contact centre past the diffusion e
 PAD = 0.33            # poly around a gate licon
 LI_PAD = 0.35
 LI_MIN_LENGTH = 0.37  # keeps a one-contact strip above the li area rule
+PLATE = 0.14          # met3 bottom plate around capm
+
+# cut and landing pads below and above it, for each metal of a stack
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
+VIAS = {
+    "met1": ("mcon", 0.17, 0.17, 0.32),
+    "met2": ("via", 0.15, 0.32, 0.37),
+    "met3": ("via2", 0.2, 0.37, 0.49),
+    "met4": ("via3", 0.2, 0.49, 0.33),
+    "met5": ("via4", 0.8, 1.2, 1.6),
+}
+# A met4 pad on via3 always joins a strap, which meets the area rule for it
 
 
 def snap(value):
@@ -69,23 +68,58 @@ def square(cell, layer, x, y, size):
     return rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def port(cell, layer, x0, y0, x1, y1, name):
-    layer_number = LAYERS[layer][0]
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                             layer=layer_number, datatype=PIN_DATATYPE))
-    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
-                         layer=layer_number, texttype=TEXT_DATATYPE))
+def band(cell, layer, start, end, half):
+    """Straight wire from start to end, reaching half to either side of its axis."""
+    (x0, y0), (x1, y1) = start, end
+    if abs(y1 - y0) < abs(x1 - x0):
+        return rect(cell, layer, x0, y0 - half, x1, y1 + half)
+    return rect(cell, layer, x0 - half, y0, x1 + half, y1)
 
 
-def cut_count(length, cut, pitch, margin):
-    return max(1, math.floor((length - 2 * margin - cut) / pitch) + 1)
+def label(cell, layer, text, x, y, pin=0.0):
+    """Port label, on a pin square of side pin if one is given."""
+    number = LAYERS[layer][0]
+    if pin:
+        cell.add(gdstk.rectangle((snap(x - pin / 2), snap(y - pin / 2)),
+                                 (snap(x + pin / 2), snap(y + pin / 2)),
+                                 layer=number, datatype=PIN_DATATYPE))
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=TEXT_DATATYPE))
 
 
 def cut_centres(start, stop, cut, pitch, margin):
-    count = cut_count(stop - start, cut, pitch, margin)
-    span = (count - 1) * pitch
-    first = snap((start + stop) / 2 - span / 2)
+    count = max(1, math.floor((stop - start - 2 * margin - cut) / pitch + 1e-9) + 1)
+    first = snap((start + stop) / 2 - (count - 1) * pitch / 2)
     return [first + k * pitch for k in range(count)]
+
+
+def stack(cell, x, y, low, high):
+    """Contact and via stack from layer low up to layer high, centred on (x, y)."""
+    levels = STACK[STACK.index(low):STACK.index(high) + 1]
+    for lower, upper in zip(levels, levels[1:]):
+        name, size, below, above = VIAS[upper]
+        square(cell, name, x, y, size)
+        square(cell, lower, x, y, below)
+        square(cell, upper, x, y, above)
+
+
+def mim(cell, x0, y0, w, l, contacts=()):
+    """cap_mim_m3_1 on its met3 bottom plate, with a via3 array and a met4 pad in each contact box.
+
+    Keep the pads small: Magic counts met4 over capm as met4 to met3 overlap, which adds a
+    false parasitic across the capacitor. Returns the met4 pads.
+    """
+    rect(cell, "capm", x0, y0, x0 + w, y0 + l)
+    rect(cell, "met3", x0 - PLATE, y0 - PLATE, x0 + w + PLATE, y0 + l + PLATE)
+    pads = []
+    for left, bottom, right, top in contacts:
+        xs = cut_centres(left, right, 0.2, 0.4, 0)
+        ys = cut_centres(bottom, top, 0.2, 0.4, 0)
+        for x in xs:
+            for y in ys:
+                square(cell, "via3", x, y, 0.2)
+        pads.append((xs[0] - 0.2, ys[0] - 0.2, xs[-1] + 0.2, ys[-1] + 0.2))
+        rect(cell, "met4", *pads[-1])
+    return pads
 
 
 def poly_contact(cell, x, y):
@@ -141,82 +175,27 @@ def mos(cell, x0, y0, w, l, kind, lvt=False, gate="top", pad_dx=0.0, implant=Tru
         pad = (px, py)
 
     return {
-        "centre": centre,
-        "gate_left": gate_left,
-        "gate_right": gate_right,
-        "s": columns["s"],
-        "d": columns["d"],
-        "y": y0 + w / 2,
-        "rows": rows,
-        "li": (li_low, li_high),
-        "bottom": y0,
-        "top": y0 + w,
-        "left": x0,
-        "right": x1,
-        "pad": pad,
+        "gate_left": gate_left, "gate_right": gate_right, "s": columns["s"], "d": columns["d"],
+        "y": y0 + w / 2, "li": (li_low, li_high), "bottom": y0, "top": y0 + w,
+        "left": x0, "right": x1, "pad": pad,
     }
 
 
-def tap(cell, x0, y0, x1, y1, kind, metal=True):
-    """Tap strip with licons and li, and met1 over it if asked."""
+def tap(cell, x0, y0, x1, y1, kind):
+    """Tap strip with licons, li and met1 along its long side."""
     rect(cell, "tap", x0, y0, x1, y1)
     rect(cell, "psdm" if kind == "p" else "nsdm",
          x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
-    horizontal = (x1 - x0) >= (y1 - y0)
-    if horizontal:
-        y = (y0 + y1) / 2
-        for x in cut_centres(x0, x1, CUT, 0.36, 0.12):
-            square(cell, "licon", x, y, CUT)
-            if metal:
-                square(cell, "mcon", x, y, CUT)
+    if (x1 - x0) >= (y1 - y0):
+        points = [(x, (y0 + y1) / 2) for x in cut_centres(x0, x1, CUT, 0.36, 0.12)]
+        rect(cell, "met1", x0, y0 - 0.045, x1, y1 + 0.045)
     else:
-        x = (x0 + x1) / 2
-        for y in cut_centres(y0, y1, CUT, 0.36, 0.12):
-            square(cell, "licon", x, y, CUT)
-            if metal:
-                square(cell, "mcon", x, y, CUT)
+        points = [((x0 + x1) / 2, y) for y in cut_centres(y0, y1, CUT, 0.36, 0.12)]
+        rect(cell, "met1", x0 - 0.045, y0, x1 + 0.045, y1)
+    for x, y in points:
+        square(cell, "licon", x, y, CUT)
+        square(cell, "mcon", x, y, CUT)
     rect(cell, "li", x0, y0, x1, y1)
-    if metal:
-        if horizontal:
-            rect(cell, "met1", x0, y0 - 0.045, x1, y1 + 0.045)
-        else:
-            rect(cell, "met1", x0 - 0.045, y0, x1 + 0.045, y1)
-
-
-STACK = ["li", "met1", "met2", "met3", "met4"]
-CUTS = {"met1": ("mcon", 0.17), "met2": ("via", 0.15), "met3": ("via2", 0.2), "met4": ("via3", 0.2)}
-# A met4 pad always joins a strap here, which meets the area rule for it
-PADS = {"met1": 0.32, "met2": 0.37, "met3": 0.49, "met4": 0.33}
-
-
-def stack(cell, x, y, low, high):
-    """Contact and via stack from layer low up to layer high, centred on (x, y)."""
-    levels = STACK[STACK.index(low):STACK.index(high) + 1]
-    for lower, upper in zip(levels, levels[1:]):
-        name, size = CUTS[upper]
-        square(cell, name, x, y, size)
-        square(cell, upper, x, y, PADS[upper])
-        if lower == "li":
-            square(cell, "li", x, y, CUT)
-        else:
-            square(cell, lower, x, y, PADS[lower])
-
-
-def mim(cell, x0, y0, w, l, contact=None, plate=0.14):
-    """cap_mim_m3_1 on a met3 bottom plate; via3 array to a met4 top plate, or one via3 at contact."""
-    rect(cell, "capm", x0, y0, x0 + w, y0 + l)
-    rect(cell, "met3", x0 - plate, y0 - plate, x0 + w + plate, y0 + l + plate)
-    if contact is not None:
-        square(cell, "via3", contact[0], contact[1], 0.2)
-        square(cell, "met4", contact[0], contact[1], PADS["met4"])
-        return {"box": (x0, y0, x0 + w, y0 + l), "top": ([contact[0]], [contact[1]])}
-    xs = cut_centres(x0, x0 + w, 0.2, 0.4, 0.2)
-    ys = cut_centres(y0, y0 + l, 0.2, 0.4, 0.2)
-    for x in xs:
-        for y in ys:
-            square(cell, "via3", x, y, 0.2)
-    rect(cell, "met4", xs[0] - 0.2, ys[0] - 0.2, xs[-1] + 0.2, ys[-1] + 0.2)
-    return {"box": (x0, y0, x0 + w, y0 + l), "top": (xs, ys)}
 
 
 def pixel():
@@ -291,10 +270,10 @@ def pixel():
     bridge(mhn2, mhp2, *input_hdrb, wide_below=True)
 
     def li_line(x, y_from, y_to):
-        rect(cell, "li", x - CUT / 2, min(y_from, y_to), x + CUT / 2, max(y_from, y_to))
+        band(cell, "li", (x, min(y_from, y_to)), (x, max(y_from, y_to)), CUT / 2)
 
     def li_run(y, x_from, x_to):
-        rect(cell, "li", min(x_from, x_to), y - CUT / 2, max(x_from, x_to), y + CUT / 2)
+        band(cell, "li", (min(x_from, x_to), y), (max(x_from, x_to), y), CUT / 2)
 
     # join the inverter outputs in li
     def join(n_device, p_device, y, right=None):
@@ -445,9 +424,11 @@ def pixel():
     stack(cell, sn_stack[0], sn_stack[1], "li", "met4")
 
     # place the SN capacitor beside the follower, one via3 at its near edge
-    sn_cap_x0 = sn_stack[0] + PADS["met3"] / 2 + 1.35
+    clearance = VIAS["met3"][3] / 2 + 1.35
+    sn_cap_x0 = sn_stack[0] + clearance
     via_x = sn_cap_x0 + 0.24
-    mim(cell, sn_cap_x0, sn_stack[1] - c_sn / 2, c_sn, c_sn, contact=(via_x, sn_stack[1]))
+    mim(cell, sn_cap_x0, sn_stack[1] - c_sn / 2, c_sn, c_sn)
+    stack(cell, via_x, sn_stack[1], "met3", "met4")
     rect(cell, "met4", sn_stack[0], sn_stack[1] - 0.15, via_x, sn_stack[1] + 0.15)
 
     # run its plate under the vss well to the well tap
@@ -460,31 +441,28 @@ def pixel():
     stack(cell, vss_x, vss_y, "met1", "met3")
 
     # place the HDR capacitor over the drivers, its plate on the vss rail
-    hdr_cap_x0 = min(hdr_stack[0], vss_x) - PADS["met3"] / 2 - 1.35 - c_hdr
+    hdr_cap_x0 = min(hdr_stack[0], vss_x) - clearance - c_hdr
     hdr_cap_y0 = well_top - 0.14 - c_hdr
-    hdr_cap = mim(cell, hdr_cap_x0, hdr_cap_y0, c_hdr, c_hdr)
+    hdr_top = mim(cell, hdr_cap_x0, hdr_cap_y0, c_hdr, c_hdr, [(hdr_cap_x0 + 0.2, hdr_cap_y0 + 0.2,
+                  hdr_cap_x0 + c_hdr - 0.2, hdr_cap_y0 + c_hdr - 0.2)])[0]
     plate_bottom = y_rail_vss - 0.6
     rect(cell, "met3", hdr_cap_x0 - 0.14, plate_bottom, hdr_cap_x0 + c_hdr + 0.14, hdr_cap_y0)
     for x in cut_centres(hdr_cap_x0, min(hdr_cap_x0 + c_hdr, jog_x - 0.5), 0.37, 0.9, 0.2):
         stack(cell, x, y_rail_vss + rail / 2, "met1", "met2")
         stack(cell, x, plate_bottom + 0.245, "met2", "met3")
         rect(cell, "met2", x - 0.185, plate_bottom + 0.245, x + 0.185, y_rail_vss + rail / 2)
-    xs, ys = hdr_cap["top"]
-    rect(cell, "met4", xs[-1] - 0.2, hdr_stack[1] - 0.15, xs[-1] + 0.2, ys[0])
-    rect(cell, "met4", xs[-1] - 0.2, hdr_stack[1] - 0.15, hdr_stack[0], hdr_stack[1] + 0.15)
+    rect(cell, "met4", hdr_top[2] - 0.4, hdr_stack[1] - 0.15, hdr_top[2], hdr_top[1] + 0.2)
+    rect(cell, "met4", hdr_top[2] - 0.4, hdr_stack[1] - 0.15, hdr_stack[0], hdr_stack[1] + 0.15)
 
     # label the ports
-    def met1_port(x, y, name, half=0.1):
-        port(cell, "met1", x - half, y - half, x + half, y + half, name)
-
     for name, (x, y) in (("rst", input_rst), ("hdr_on", input_hdr_on)):
         stack(cell, x, y, "li", "met1")
-        met1_port(x, y, name)
-    met1_port(mtp["s"], (mtp["y"] + mtn["y"]) / 2 - 0.3, "hdr")
-    met1_port(sn_stack[0], sn_stack[1], "sn")
-    met1_port((col_tap[0] + col_tap[2]) / 2, (col_tap[1] + col_tap[3]) / 2, "col")
-    met1_port(x_left + 0.3, y_rail_vss + rail / 2, "vss")
-    met1_port(x_left + 0.4, y_rail_vdd + rail / 2, "vdd")
+        label(cell, "met1", name, x, y, pin=0.2)
+    label(cell, "met1", "hdr", mtp["s"], (mtp["y"] + mtn["y"]) / 2 - 0.3, pin=0.2)
+    label(cell, "met1", "sn", sn_stack[0], sn_stack[1], pin=0.2)
+    label(cell, "met1", "col", (col_tap[0] + col_tap[2]) / 2, (col_tap[1] + col_tap[3]) / 2, pin=0.2)
+    label(cell, "met1", "vss", x_left + 0.3, y_rail_vss + rail / 2, pin=0.2)
+    label(cell, "met1", "vdd", x_left + 0.4, y_rail_vdd + rail / 2, pin=0.2)
 
     # mark the outline
     box = cell.bounding_box()
@@ -492,61 +470,192 @@ def pixel():
     return cell
 
 
+def dummy(cell, x, y, size, dx, dy):
+    """Square MIM whose plates are shorted through a via3 on a ledge of its bottom plate.
+
+    The ledge points along (dx, dy), away from the array.
+    """
+    edge_x = x + size / 2 * (1 + dx)
+    edge_y = y + size / 2 * (1 + dy)
+
+    def point(distance):
+        return (edge_x + dx * distance, edge_y + dy * distance)
+
+    contact_x, contact_y = point(-0.4)
+    mim(cell, x, y, size, size, [(contact_x - 0.1, contact_y - 0.1, contact_x + 0.1, contact_y + 0.1)])
+    band(cell, "met3", point(0), point(1.0), size / 2 + PLATE)
+    stack(cell, *point(0.6), "met3", "met4")
+    band(cell, "met4", point(-0.6), point(0.8), 0.2)
+
+
+def sh_caps():
+    # Capacitor of each column, above and below the channel. The lower half mirrors the upper
+    # one, so the four units of every capacitor share the centre of the array.
+    unit = 7.76
+    column_gap = 2.5
+    pair_gap = 1.0
+    track_pitch = 3.2
+    channel = 13.2
+    upper = ["hr", "lr", "ls", "hs"]
+    lower = ["hs", "ls", "lr", "hr"]
+    tracks = ["hr", "lr", "ls", "hs"]
+
+    cell = gdstk.Cell("dg_sh_caps")
+    pitch = unit + column_gap
+    edge = channel / 2
+    upper_top = edge + 2 * unit + pair_gap
+    track_y = {name: edge - 1.8 - k * track_pitch for k, name in enumerate(tracks)}
+
+    # draw two stacked units of one capacitor above and below the channel in each column
+    for column in range(4):
+        x = column * pitch
+        for sign, name in ((1, upper[column]), (-1, lower[column])):
+            stub = x + 1.5 if sign > 0 else x + unit - 1.5
+            y_track = track_y[name]
+
+            def span(d0, d1):
+                return sorted((sign * (edge + d0), sign * (edge + d1)))
+
+            # contact the near unit at both ends and the far unit at its inner end
+            near_low = span(0, unit)[0]
+            far_low = span(unit + pair_gap, 2 * unit + pair_gap)[0]
+            pads = [span(0.3, 0.7), span(unit - 0.9, unit - 0.3)]
+            mim(cell, x, near_low, unit, unit, [(stub - 0.5, low, stub + 0.5, high) for low, high in pads])
+            low, high = span(unit + pair_gap + 0.3, unit + pair_gap + 0.9)
+            mim(cell, x, far_low, unit, unit, [(stub - 0.5, low, stub + 0.5, high)])
+            low, high = span(unit - 0.9, unit + pair_gap + 0.9)
+            rect(cell, "met4", stub - 0.6, low, stub + 0.6, high)
+            low, high = span(0, 2 * unit + pair_gap)
+            rect(cell, "met3", x - PLATE, low - PLATE, x + unit + PLATE, high + PLATE)
+
+            # drop a tab and a met2 stub to the bottom track, and a met5 stub to the top track
+            near = sign * edge
+            rect(cell, "met3", stub - 0.5, near, stub + 0.5, near - sign * 1.0)
+            stack(cell, stub, near - sign * 0.7, "met2", "met3")
+            rect(cell, "met2", stub - 0.2, near - sign * 0.5, stub + 0.2, y_track - sign * 0.2)
+            # land the stub on its met3 track
+            square(cell, "via2", stub, y_track, 0.2)
+            square(cell, "met3", stub, y_track, 0.4)
+            # Keep via4 off the via3 cuts: Magic does not stack a via4 on a MIM contact
+            pad = near + sign * 1.4
+            rect(cell, "met4", stub - 0.6, near + sign * 0.2, stub + 0.6, pad + sign * 0.6)
+            stack(cell, stub, pad, "met4", "met5")
+            rect(cell, "met5", stub - 0.8, pad, stub + 0.8, y_track)
+            stack(cell, stub, y_track, "met4", "met5")
+
+    # ring the array with shorted dummies
+    left = -pitch
+    right = 4 * pitch
+    rows = [upper_top + column_gap, edge + unit + pair_gap, edge,
+            -edge - unit, -edge - 2 * unit - pair_gap, -upper_top - column_gap - unit]
+    for y in rows[1:5]:
+        dummy(cell, left, y, unit, -1, 0)
+        dummy(cell, right, y, unit, 1, 0)
+    for column in range(-1, 5):
+        dummy(cell, column * pitch, rows[0], unit, 0, 1)
+        dummy(cell, column * pitch, rows[5], unit, 0, -1)
+
+    # Join the plates of each stacked pair of side dummies, as their gap is below the
+    # spacing of unrelated bottom plates
+    for low, high in ((rows[2], rows[1] + unit), (rows[4], rows[3] + unit)):
+        for x in (left, right):
+            rect(cell, "met3", x - PLATE, low, x + unit + PLATE, high)
+
+    # run one met4 top-plate track over one met3 bottom-plate track for each capacitor, all
+    # as long as the one between the outer stubs
+    x0 = 1.5 - 0.6
+    x1 = 3 * pitch + unit - 1.5 + 0.6
+    for name, y in track_y.items():
+        rect(cell, "met4", x0, y - 0.3, x1, y + 0.3)
+        rect(cell, "met3", x0, y - 0.17, x1, y + 0.17)
+        label(cell, "met4", f"{name}_top", x0 + 0.3, y + 0.15)
+        label(cell, "met3", f"{name}_bot", x0 + 0.3, y - 0.15)
+    return cell
+
+
+def trim_caps():
+    gap = 1.7
+    stub = 1.5
+    clearance = 1.5
+    cell = gdstk.Cell("dg_trim_caps")
+
+    # take the instances in order from the schematic
+    devices = re.findall(r"^XC\w+\s+hdr\s+(\w+)\s+sky130_fd_pr__cap_mim_m3_1\s+W=([\d.]+)\s+L=([\d.]+)",
+                         (ROOT / "cells" / "dg_trim_caps.sp").read_text(), re.MULTILINE)
+    if not devices:
+        sys.exit("no MIM found in cells/dg_trim_caps.sp")
+    devices = [(net, float(w), float(l)) for net, w, l in devices]
+    bus = max(l for _, _, l in devices) + clearance
+
+    # place every plate on one baseline, so that the bottom stubs are equal
+    x = 0.0
+    seen = set()
+    for net, w, l in devices:
+        middle = x + w / 2
+        mim(cell, x, 0, w, l, [(middle - 0.1, l - 0.5, middle + 0.1, l - 0.3)])
+        rect(cell, "met3", middle - 0.25, -PLATE, middle + 0.25, -PLATE - stub)
+        if net not in seen:
+            label(cell, "met3", net, middle, -PLATE - stub + 0.25)
+            seen.add(net)
+        rect(cell, "met4", middle - 0.2, l - 0.6, middle + 0.2, bus)
+        x += w + gap
+
+    # tie every top plate to the hdr bus
+    rect(cell, "met4", -0.2, bus, x - gap + 0.2, bus + 0.8)
+    label(cell, "met4", "hdr", 0.2, bus + 0.4)
+    return cell
+
+
 def plot(cell, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from matplotlib.patches import Polygon
+    from matplotlib.collections import PolyCollection
 
     style = [
         ("dnwell", "#c9b8e8", 0.5), ("nwell", "#f2e6a0", 0.5), ("diff", "#3fa34d", 0.8),
         ("tap", "#2d6a4f", 0.8), ("poly", "#d62828", 0.7), ("li", "#5c7cfa", 0.45),
         ("met1", "#1864ab", 0.35), ("met2", "#e67700", 0.35), ("met3", "#868e96", 0.25),
-        ("capm", "#495057", 0.35), ("met4", "#ae3ec9", 0.25),
+        ("capm", "#c03030", 0.35), ("met4", "#ae3ec9", 0.25), ("met5", "#30a050", 0.25),
+        ("via2", "#000000", 0.6), ("via3", "#000000", 0.6), ("via4", "#000000", 0.6),
     ]
     (x0, y0), (x1, y1) = cell.bounding_box()
-    figure, axes = plt.subplots(figsize=(10, 10 * (y1 - y0) / (x1 - x0) + 0.8), dpi=100)
+    scale = 8.0 / max(x1 - x0, y1 - y0)
+    figure, axes = plt.subplots(figsize=((x1 - x0) * scale + 0.6, (y1 - y0) * scale + 0.6), dpi=100)
     for name, colour, alpha in style:
         layer, datatype = LAYERS[name]
-        for polygon in cell.get_polygons(layer=layer, datatype=datatype):
-            axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour,
-                                   edgecolor="none", alpha=alpha))
-    for label in cell.labels:
-        axes.annotate(label.text, label.origin, fontsize=7, ha="center", va="center",
+        shapes = [polygon.points for polygon in cell.get_polygons(layer=layer, datatype=datatype)]
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=alpha))
+    for text in cell.labels:
+        axes.annotate(text.text, text.origin, fontsize=6, ha="center", va="center",
                       bbox={"boxstyle": "round,pad=0.15", "fc": "white", "ec": "none", "alpha": 0.8})
-    axes.set_xlim(x0 - 0.3, x1 + 0.3)
-    axes.set_ylim(y0 - 0.3, y1 + 0.3)
+    axes.set_xlim(x0 - 0.5, x1 + 0.5)
+    axes.set_ylim(y0 - 0.5, y1 + 0.5)
     axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title("dg_pixel", fontsize=9)
+    axes.set_title(f"{cell.name} (um)", fontsize=8)
+    axes.tick_params(labelsize=6)
     figure.tight_layout()
-    figure.savefig(path, metadata={"Description": "Generated by layout/pixel.py --png"})
+    figure.savefig(path, metadata={"Description": "Generated by layout/core.py --png"})
     plt.close(figure)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw dg_pixel")
-    parser.add_argument("--out", default="build/layout/dg_pixel.gds")
-    parser.add_argument("--png", nargs="?", const="doc/layout_dg_pixel.png")
-    arguments = parser.parse_args()
-
-    cell = pixel()
-    library = gdstk.Library("dg_pixel", unit=1e-6, precision=1e-9)
-    library.add(cell)
-    out = pathlib.Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"wrote {out}: cell dg_pixel, {x1 - x0:.2f} x {y1 - y0:.2f} um, "
-          f"{len(cell.polygons)} shapes, {len(cell.labels)} labels")
-
-    if arguments.png:
-        png = pathlib.Path(arguments.png)
-        png.parent.mkdir(parents=True, exist_ok=True)
-        plot(cell, png)
-        print(f"wrote {png} ({png.stat().st_size // 1024} kB)")
-    return 0
+    OUT.mkdir(parents=True, exist_ok=True)
+    for draw in (pixel, trim_caps, sh_caps):
+        cell = draw()
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        path = OUT / f"{cell.name}.gds"
+        library.write_gds(path)
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        print(f"wrote {path.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um, "
+              f"{len(cell.polygons)} shapes, {len(cell.labels)} labels")
+        if "--png" in sys.argv[1:]:
+            picture = ROOT / "doc" / f"layout_{cell.name}.png"
+            plot(cell, picture)
+            print(f"wrote {picture.relative_to(ROOT)}: {picture.stat().st_size // 1024} kB")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()
