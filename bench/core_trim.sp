@@ -1,13 +1,24 @@
 Trim steps of the drawn HDR capacitor bank
 
-* C_HDR0 is drawn in dg_pixel, whose layout is kept apart, so the kit MIM of that size
-* (W = L = 4.57 um) stands in for it here beside the extracted trim bank.
+* hdr carries the extracted pixel, whose C_HDR0, gate junctions and wiring add to the trim bank,
+* with the HDR gate open (hdr_on low) and the reset off, as while the HG pair is read.
 .param rjoin=10k ridle=100G
 
 Vhdr hdrdrv 0 DC {vdd} AC 1
 Rhdr hdrdrv hdr 100
-XCHDR0 hdr 0 sky130_fd_pr__cap_mim_m3_1 W=4.57 L=4.57 MF=1
+Xpixel sn hdr col rst hdr_on vdd 0 dg_pixel
 Xcaps hdr plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 dg_trim_caps
+
+* Feed the pixel's supply, hold its controls low and its SN and column at their read levels
+Vvdd vdd_source 0 {vdd}
+Rvdd vdd_source vdd 1
+Vctl ctl 0 0
+Rrst ctl rst 1k
+Rhdr_on ctl hdr_on 1k
+Vsn sn_source 0 {vdd}
+Rsn sn_source sn 1k
+Vcol col_source 0 1.2
+Rcol col_source col 10k
 
 * Hold every plate at vdd through a large resistor
 Vidle idle 0 {vdd}
