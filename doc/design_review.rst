@@ -70,3 +70,65 @@ last column names the row or testbench that now covers it. Rows whose name start
      - The start-up testbench takes each reference current from an operating point in the live
        state and fails the row when a current does not reach it after the ramp.
      - ``bias_startup``, and the planted fault ``startup_gate_on_vss``.
+   * - R1
+     - A dark frame at ff: SN rises to 2.08 V while tx is high and loses about 250 e- between
+       the two HG samples through the pfet junctions and channels on SN. Its shot noise, about
+       16 e-, was missing from the noise estimate.
+     - Serious
+     - An nfet gate on SN with its channel on hdrt pulls SN about 0.13 V down as the HDR gate
+       opens, so SN stays under vdd with tx high. The noise estimate holds SN at the level of
+       the frame and adds the shot noise of the charge that moves on SN in a dark frame.
+     - ``hg_noise`` at every corner, with the term ``sn_e`` printed, and the row ``sn_charge``
+       (``noise.sn_moved_e`` within 50 e-).
+   * - R6
+     - Another seed gave offset sigmas of 2.29 and 2.37 mV, and the dark output moves by 0.18
+       of any change of vref.
+     - Moderate
+     - The offset testbench prints the amplifier, held-sample and stack parts of each offset.
+       A make target runs 300 samples outside CI.
+     - ``cds_offset_hg`` and ``cds_offset_lg``, and the recorded 300-sample run.
+   * - R7
+     - A fresh clone ran CI in 1247 s on 8 cores before the drawn core existed.
+     - Minor
+     - The two configurations run side by side, and frames are cut before corners.
+     - CI wall time and the seconds of each testbench, recorded with each landing.
+   * - D1
+     - C_SN from charge steps on dg_pixel alone leaves out the photodiode's coupling and the
+       follower's bootstrapping, so a model built on it reads 4 to 6 % high.
+     - Serious
+     - C_SN is taken from a charge step with the photodiode model on SN, a copy of the column
+       sink and a 0.5 pF hold capacitor on col, at the HG reset level.
+     - Row ``c_sn`` on the extracted dg_pixel. ``model_hg_gain`` comes with the model and is
+       listed in ``signoff/pending``.
+   * - D2
+     - Three analog configurations run one after another would take CI past 30 minutes.
+     - Serious
+     - One analog configuration holds the three drawn cells with one row group each, and it
+       runs beside the models configuration.
+     - CI wall time and the seconds of each testbench, recorded with each landing.
+   * - D3
+     - A reset test that counts unknown outputs after the first clock passes an output with no
+       reset branch.
+     - Moderate
+     - The reset test asserts reset_n with the clock stopped and counts twice.
+     - ``seq_reset``, which comes with the sequencer's testbench and is listed in
+       ``signoff/pending``.
+   * - D4
+     - The trim LSB cannot stay within 10 % of 1.14 fF at the MIM corners.
+     - Moderate
+     - Each step is judged in % of the same corner's HDR capacitance at code 16.
+     - Rows ``core_trim_step_min`` and ``core_trim_step_max`` on the extracted dg_trim_caps.
+   * - D5
+     - The CDS gain is one whatever the hold capacitors are, so a spread row of the four cannot
+       catch a slip, and no row runs the trim bank with MIM mismatch.
+     - Moderate
+     - The hold rows hold the extracted node-m and top-plate capacitance of each pair to a
+       budget set from the offset split. The trim steps also run with 30 mismatch samples.
+       The kit's combined models that signoff loads give a 1 um2 MIM a mismatch sigma of 0.47 %
+       (sw_mm_cmim), not the 2.8 % of the kit's separate capacitor model that the finding
+       used. With them the worst step at 3 sigma is 1.27 % of 114 fF at tt (30 samples on the
+       extracted bank), under the 2 % that would call for larger bits, so no bit was resized.
+       With 2.8 % a hand estimate gives 0.45 % of sigma for the code 15 to 16 step, and no
+       equal-perimeter shape set reaches the 0.33 % that 2 % at 3 sigma needs.
+     - Rows ``hold_m_hg``, ``hold_m_lg``, ``hold_top_hr``, ``hold_top_hs``, ``hold_top_lr`` and
+       ``hold_top_ls``, and ``core_trim_step_min_mismatch`` and ``core_trim_step_max_mismatch``.

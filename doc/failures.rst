@@ -76,3 +76,42 @@ where both halves of the L 0.35 read gates are weak at ss, -20 C and 1.71 V. The
 in series with the hold capacitors left the read loop ringing at valid_l with 50 mV between
 out and the top plate it drives. A run with a 5 ns maximum step gave the same figure, so the
 ringing is in the circuit and not in the integration. The read gates are now W 2.5 and 5.
+
+Storage node above vdd between the HG samples at ff
+---------------------------------------------------
+
+In a dark frame at ff, 85 C and 1.89 V, SN sat at 1.97 V after the HDR gate opened and at
+2.08 V while tx was high, and it fell 7.9 mV between the end of the HG reset sample and the
+end of the HG signal sample, about 256 e- (scratch dark-frame deck on the schematic). An
+operating point of the pixel with SN swept above vdd showed 68 pA leaving SN at 2.07 V,
+about 60 % through the forward-biased drain junctions of the reset pfet and the gate's pfet
+and the rest through their channels in weak inversion. The shot noise of that charge, about
+16 e-, was missing from the noise estimate, whose .noise deck held SN at 1.65 V. An nfet gate
+on SN with its channel on hdrt (XMK) now takes about 0.8 fC from SN as the HDR gate opens,
+so SN sits about 50 mV under vdd during the HG phase at every corner and 18 e- move at ff
+(16 e- at tt and 15 e- at ss). The noise estimate now holds SN at the level that the frame
+has and adds the shot noise of the charge that moved (``noise`` at ff, schematic).
+
+Extracted storage node over its budget
+--------------------------------------
+
+The first drawn dg_pixel gave 7.64 fF of C_SN against 5.91 fF on the schematic at tt
+(``core_sn``), because about 2 fF of SN wiring ran across the follower's well ring, through
+separate drains and a long strap from a 2 by 2 via array on the MIM. The SN devices now share
+one deep n-well with the reset pfet and the gate's pfet on one diffusion, so SN is one short
+li line, and the MIM of SN has one via. With the kick-down gate added the extracted C_SN was
+still 6.85 fF at tt and 7.86 fF at ss, above the 7 fF of the c_sn row. The MIM of SN is now
+the smallest cap_mim_m3_1 (W = L = 1 um), which gives 5.95, 6.78 and 5.27 fF at tt, ss and
+ff on the extracted layout.
+
+Hold capacitors open in LVS and loaded by false parasitics
+----------------------------------------------------------
+
+The first hold array left its 16 top plates open against 8 nets in LVS, because a via4 sat
+directly on the MIM's via3 cuts and Magic does not join that stack. The via4 now lands on a
+met4 pad beside the cuts. With met4 over the whole capm, Magic also extracted 24 fF from top
+to bottom plate on each 0.5 pF capacitor and 0.8 fF across trim bit 4, because it takes met4
+over capm as met4 over met3. Every MIM top plate is now reached through a small contact pad.
+The top-plate tracks moved from met5 at 1.6 um spacing to met4 at 2.6 um, which brought each
+top plate's parasitic from about 12 fF to 6.8 to 7.1 fF (``signoff extract`` and
+``core_hold`` on the extracted array).
