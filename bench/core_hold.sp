@@ -20,7 +20,7 @@ Rhm4 hm_lr_top bias {rhold}
 Rhm5 hm_lr_bot bias {rhold}
 Rhm6 hm_ls_top bias {rhold}
 Rhm7 hm_ls_bot bias {rhold}
-Xhm hm_lr_top hm_lr_bot hm_hr_top hm_m hm_hs_top hm_m hm_ls_top hm_ls_bot dg_sh_caps
+Xhm hm_lr_top hm_lr_bot hm_hr_top hm_m hm_hs_top hm_m hm_ls_top hm_ls_bot 0 dg_sh_caps
 
 * Node m of the LG pair: lr_bot and ls_bot joined
 Vlm_m lm_m_drv 0 DC 0.35 AC 1
@@ -32,7 +32,7 @@ Rlm4 lm_hr_top bias {rhold}
 Rlm5 lm_hr_bot bias {rhold}
 Rlm6 lm_hs_top bias {rhold}
 Rlm7 lm_hs_bot bias {rhold}
-Xlm lm_lr_top lm_m lm_hr_top lm_hr_bot lm_hs_top lm_hs_bot lm_ls_top lm_m dg_sh_caps
+Xlm lm_lr_top lm_m lm_hr_top lm_hr_bot lm_hs_top lm_hs_bot lm_ls_top lm_m 0 dg_sh_caps
 
 * One top plate at a time, with node m of its pair driven alike
 Vhr_t hr_t_drv 0 DC 0.35 AC 1
@@ -44,7 +44,7 @@ Rhr4 hr_lr_top bias {rhold}
 Rhr5 hr_lr_bot bias {rhold}
 Rhr6 hr_ls_top bias {rhold}
 Rhr7 hr_ls_bot bias {rhold}
-Xhr hr_lr_top hr_lr_bot hr_hr_top hr_m hr_hs_top hr_m hr_ls_top hr_ls_bot dg_sh_caps
+Xhr hr_lr_top hr_lr_bot hr_hr_top hr_m hr_hs_top hr_m hr_ls_top hr_ls_bot 0 dg_sh_caps
 
 Vhs_t hs_t_drv 0 DC 0.35 AC 1
 Vhs_m hs_m_drv 0 DC 0.35 AC 1
@@ -55,7 +55,7 @@ Rhs4 hs_lr_top bias {rhold}
 Rhs5 hs_lr_bot bias {rhold}
 Rhs6 hs_ls_top bias {rhold}
 Rhs7 hs_ls_bot bias {rhold}
-Xhs hs_lr_top hs_lr_bot hs_hr_top hs_m hs_hs_top hs_m hs_ls_top hs_ls_bot dg_sh_caps
+Xhs hs_lr_top hs_lr_bot hs_hr_top hs_m hs_hs_top hs_m hs_ls_top hs_ls_bot 0 dg_sh_caps
 
 Vlr_t lr_t_drv 0 DC 0.35 AC 1
 Vlr_m lr_m_drv 0 DC 0.35 AC 1
@@ -66,7 +66,7 @@ Rlr4 lr_hr_top bias {rhold}
 Rlr5 lr_hr_bot bias {rhold}
 Rlr6 lr_hs_top bias {rhold}
 Rlr7 lr_hs_bot bias {rhold}
-Xlr lr_lr_top lr_m lr_hr_top lr_hr_bot lr_hs_top lr_hs_bot lr_ls_top lr_m dg_sh_caps
+Xlr lr_lr_top lr_m lr_hr_top lr_hr_bot lr_hs_top lr_hs_bot lr_ls_top lr_m 0 dg_sh_caps
 
 Vls_t ls_t_drv 0 DC 0.35 AC 1
 Vls_m ls_m_drv 0 DC 0.35 AC 1
@@ -77,7 +77,7 @@ Rls4 ls_hr_top bias {rhold}
 Rls5 ls_hr_bot bias {rhold}
 Rls6 ls_hs_top bias {rhold}
 Rls7 ls_hs_bot bias {rhold}
-Xls ls_lr_top ls_m ls_hr_top ls_hr_bot ls_hs_top ls_hs_bot ls_ls_top ls_m dg_sh_caps
+Xls ls_lr_top ls_m ls_hr_top ls_hr_bot ls_hs_top ls_hs_bot ls_ls_top ls_m 0 dg_sh_caps
 
 .control
 save i(vhm_m) i(vlm_m) i(vhr_t) i(vhs_t) i(vlr_t) i(vls_t)

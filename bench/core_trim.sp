@@ -7,7 +7,7 @@ Trim steps of the drawn HDR capacitor bank
 Vhdr hdrdrv 0 DC {vdd} AC 1
 Rhdr hdrdrv hdr 100
 Xpixel sn hdr col rst hdr_on vdd 0 dg_pixel
-Xcaps hdr plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 dg_trim_caps
+Xcaps hdr plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 0 dg_trim_caps
 
 * Feed the pixel's supply, hold its controls low, SN at vdd and the column near its read level
 Vvdd vdd_source 0 {vdd}

@@ -27,7 +27,7 @@ Xota_az inn_az vref out_az vbn_az vbp_az vcn_az vcp_az vdd 0 dg_cds_ota
 Xsw_az out_az x_az on vdd 0 dg_cds_switch
 Xsh_az col x_az out_az vb off off off off off off off off off off vdd 0
 + lr_top_az lr_bot_az hr_top_az hr_bot_az hs_top_az hs_bot_az ls_top_az ls_bot_az dg_sh
-Xcaps_az lr_top_az lr_bot_az hr_top_az hr_bot_az hs_top_az hs_bot_az ls_top_az ls_bot_az dg_sh_caps
+Xcaps_az lr_top_az lr_bot_az hr_top_az hr_bot_az hs_top_az hs_bot_az ls_top_az ls_bot_az 0 dg_sh_caps
 XCL_az out_az 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 Xrep_az x_az vref rep_az vbn_az vbp_az vcn_az vcp_az vdd 0 dg_cds_ota
 Rrep_az rep_az vref_src 1meg
@@ -44,7 +44,7 @@ Xota_rd inn_rd vref out_rd vbn_rd vbp_rd vcn_rd vcp_rd vdd 0 dg_cds_ota
 Xsw_rd out_rd x_rd off vdd 0 dg_cds_switch
 Xsh_rd col x_rd out_rd vb off off off off off off off off on off vdd 0
 + lr_top_rd lr_bot_rd hr_top_rd hr_bot_rd hs_top_rd hs_bot_rd ls_top_rd ls_bot_rd dg_sh
-Xcaps_rd lr_top_rd lr_bot_rd hr_top_rd hr_bot_rd hs_top_rd hs_bot_rd ls_top_rd ls_bot_rd dg_sh_caps
+Xcaps_rd lr_top_rd lr_bot_rd hr_top_rd hr_bot_rd hs_top_rd hs_bot_rd ls_top_rd ls_bot_rd 0 dg_sh_caps
 XCL_rd out_rd 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 Xrep_rd x_rd vref rep_rd vbn_rd vbp_rd vcn_rd vcp_rd vdd 0 dg_cds_ota
 Rrep_rd rep_rd vref_src 1meg

@@ -22,7 +22,7 @@ Vhdr hdrdrv 0 PULSE({vdd} {vdd-1} 200n 20n 20n 140n {slot})
 Rhdr hdrdrv hdr 100
 
 Vdd vdd 0 {vdd}
-Xcaps hdr plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 dg_trim_caps
+Xcaps hdr plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 0 dg_trim_caps
 Xdut plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 t0 t1 t2 t3 t4 rst vdd 0
 + dg_trim
 

@@ -2,7 +2,7 @@
 
 * Each 0.5 pF hold capacitor is four units of 125 fF, placed in common centroid with the units
 * of the other three, so that every capacitor sees the same plate parasitics.
-.subckt dg_sh_caps lr_top lr_bot hr_top hr_bot hs_top hs_bot ls_top ls_bot
+.subckt dg_sh_caps lr_top lr_bot hr_top hr_bot hs_top hs_bot ls_top ls_bot vss
 
 * LG reset
 XLR1 lr_top lr_bot sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 MF=1 $ 125 fF unit, four make 0.5 pF for kT/C of 91 uV

@@ -3,7 +3,7 @@
 * Each bit swaps a square capacitor for a twin strip of the same perimeter, so its step is
 * the MIM area capacitance times the area difference (side - 1)^2, whatever the edge bias,
 * and the plate parasitics nearly cancel between the two.
-.subckt dg_trim_caps hdr plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4
+.subckt dg_trim_caps hdr plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 vss
 
 * bit 0, 1 % of 114 fF
 XC0 hdr plate0 sky130_fd_pr__cap_mim_m3_1 W=1.765 L=1.765 MF=1 $ joined while t0 is 1

@@ -34,10 +34,14 @@ def measured_step(ratio_mid, ratio_code, code):
 
 
 def measure(header, netlist, code, folder, name):
-    """Return the gain ratio from a flat-field pair at one code."""
-    high, low = frame.run(header, netlist, FIELDS, code, folder, name)
-    hg = fit.slope(FIELDS[0], high[0], FIELDS[1], high[1])
-    lg = fit.slope(FIELDS[0], low[0], FIELDS[1], low[1])
+    """Return the gain ratio from a flat-field pair at one code.
+
+    A dark frame runs first and is not used, because the first frame after power-up starts
+    with the hold capacitors at arbitrary levels, and their swing to the column couples into
+    the held pairs beside them."""
+    high, low = frame.run(header, netlist, (0,) + FIELDS, code, folder, name)
+    hg = fit.slope(FIELDS[0], high[1], FIELDS[1], high[2])
+    lg = fit.slope(FIELDS[0], low[1], FIELDS[1], low[2])
     return fit.ratio(hg, lg)
 
 

@@ -570,7 +570,28 @@ def sh_caps():
         rect(cell, "met3", x0, y - 0.17, x1, y + 0.17)
         label(cell, "met4", f"{name}_top", x0 + 0.3, y + 0.15)
         label(cell, "met3", f"{name}_bot", x0 + 0.3, y - 0.15)
+
+    # Shield neighbouring tracks from each other with vss lines on both metals, because their
+    # coupling carries one capacitor's sampled swing into another one's held difference.
+    x_shield = x0 - 1.5
+    names = list(track_y)
+    shields = [(track_y[a] + track_y[b]) / 2 for a, b in zip(names, names[1:])]
+    for y in shields:
+        rect(cell, "met3", x_shield, y - 0.15, x1, y + 0.15)
+        rect(cell, "met4", x_shield, y - 0.15, x1, y + 0.15)
+        stack(cell, x_shield, y, "met1", "met4")
+    tap_top = substrate(cell)
+    rect(cell, "met1", x_shield - 0.15, tap_top - 0.1, x_shield + 0.15, max(shields))
     return cell
+
+
+def substrate(cell):
+    """Tie the substrate under a passive cell to its vss port with a tap strip along its foot."""
+    (x0, y0), (x1, _) = cell.bounding_box()
+    top = y0 - 0.6
+    tap(cell, x0 + 0.3, top - 0.34, x1 - 0.3, top, "p")
+    label(cell, "met1", "vss", x0 + 0.6, top - 0.17)
+    return top
 
 
 def trim_caps():
@@ -603,6 +624,7 @@ def trim_caps():
     # tie every top plate to the hdr bus
     rect(cell, "met4", -0.2, bus, x - gap + 0.2, bus + 0.8)
     label(cell, "met4", "hdr", 0.2, bus + 0.4)
+    substrate(cell)
     return cell
 
 

@@ -23,18 +23,28 @@ to 20. The pixel follows the dual-gain voltage-sampling pixel of the EuroCMOSHF 
   dg_seq (10 MHz): rst hdr tx s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls az rd_h rd_l valid_h valid_l
 ```
 
-| Cell | Contents |
-|---|---|
-| dg_pixel | storage node (MIM part of C_SN), pfet reset, lvt source follower with its body on its source, CMOS gate to hdr, HDR base capacitor |
-| dg_trim | five swapped MIM pairs of equal perimeter, binary steps of 1 % of 114 fF, idle plates held at vdd during reset |
-| dg_colbias | one W 40 / L 8 nfet sink of 5 uA |
-| dg_sh | four 0.5 pF MIM hold capacitors, top-plate and bottom-plate switches, read switches |
-| dg_cds | folded-cascode OTA with nfet input pair and its autozero switch |
-| dg_bias | constant-gm reference on res_high_po with start-up, and the mirrors |
-| dg_seq | the frame sequencer, synthesisable SystemVerilog |
+| Cell | Contents | View |
+|---|---|---|
+| dg_pixel | storage node (MIM part of C_SN), pfet reset, lvt source follower with its body on its source, CMOS gate to hdr with its drivers, kick-down gate on SN, HDR base capacitor | drawn |
+| dg_trim_caps | five pairs of MIM capacitors, each a square and a strip of equal perimeter, binary steps of 1 % of 114 fF | drawn |
+| dg_trim | the switches and idle holders of the trim plates, idle plates held at vdd during reset | schematic |
+| dg_colbias | one W 40 / L 8 nfet sink of 5 uA | schematic |
+| dg_sh_caps | four 0.5 pF MIM hold capacitors, each four units in common centroid, with a ring of dummies | drawn |
+| dg_sh | top-plate, bottom-plate and read switches with their drivers | schematic |
+| dg_cds | folded-cascode OTA with nfet input pair and its autozero switch | schematic |
+| dg_bias | constant-gm reference on res_high_po with start-up, and the mirrors | schematic |
+| dg_seq | the frame sequencer, synthesisable SystemVerilog | RTL |
 
 The channel netlist is `cells/dg_channel.sp`. The photodiode is a testbench model,
-`bench/pd_model.sp`.
+`bench/pd_model.sp`. The drawn cells come from one gdstk script, `layout/core.py`, and every
+whole-channel testbench simulates them from their extracted layout (capacitance only). The
+cells marked schematic are not drawn yet.
+
+| dg_pixel | dg_trim_caps | dg_sh_caps |
+|---|---|---|
+| ![dg_pixel](doc/layout_dg_pixel.png) | ![dg_trim_caps](doc/layout_dg_trim_caps.png) | ![dg_sh_caps](doc/layout_dg_sh_caps.png) |
+
+The pictures are made by `make layout-png`.
 
 ## Results
 
@@ -95,8 +105,9 @@ the pending list:
 
     make test
 
-Both commands first install what they need on a fresh machine (pytest, numpy and matplotlib
-from PyPI, and Debian's patch where it is missing). CI runs `bash .ci/run`, which adds make
+Both commands first install what they need on a fresh machine (pytest, numpy, matplotlib and
+gdstk from PyPI, and Debian's patch where it is missing), and draw the core before any
+simulation. CI runs `bash .ci/run`, which adds make
 where it is missing and then runs `make test`.
 
 ## Files
@@ -107,6 +118,8 @@ where it is missing and then runs `make test`.
 | rtl | sequencer |
 | bench | testbenches, the photodiode model and the sequencer's d_cosim drive |
 | dualgain | trim procedure, noise estimate, full-scale and INL measurement, fits, gm/ID tables, frame plot |
+| layout | gdstk script of the drawn core |
 | tests | pytest tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
-| signoff | sign-off configuration, the locked limits and the pending list |
+| signoff | sign-off configurations (the channel, and the drawn core), the locked limits and the pending list |
+| crossings | configuration and script of the crossing runs outside CI |
 | doc | design review table, design notes and design failures |
