@@ -1,0 +1,29 @@
+* whole channel with its supplies, trim pins and load
+
+.include cells/dg_channel.sp
+
+* supply and references through their source resistance
+Vvdd vdd_source 0 {vdd}
+Rvdd vdd_source vdd 1
+Vvref vref_source 0 1.2
+Rvref vref_source vref 100
+Vvb vb_source 0 0.35
+Rvb vb_source vb 100
+
+* trim code pins, bit i of the parameter code
+Vt0 t0_source 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vt1 t1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 t2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3 t3_source 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vt4 t4_source 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Rt0 t0_source t0 1k
+Rt1 t1_source t1 1k
+Rt2 t2_source t2 1k
+Rt3 t3_source t3 1k
+Rt4 t4_source t4 1k
+
+Xdut sn out vref vb rst hdr s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls az rd_h rd_l
++ t0 t1 t2 t3 t4 vdd 0 dg_channel
+
+* next stage, a 1 pF sampling input
+XCload out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
