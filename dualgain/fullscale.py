@@ -22,6 +22,15 @@ def deviation_pct(charges, signals):
     return 100.0 * abs(signals[2] - expected) / abs(span)
 
 
+def moved_charge(header, netlist, folder, name="fs_over"):
+    """Return the charge, in electrons, moved with SN at 0.8 V or above in one overexposed frame."""
+    _, _, moved = frame.moved(header, netlist, OVEREXPOSED, CODE, folder, name)
+    if not 0 < moved < OVEREXPOSED:
+        raise fit.FitError(f"moved charge {moved:.0f} e- is outside the packet")
+    print(f"charge moved in the overexposed frame: {moved / 1e3:.1f} ke-", flush=True)
+    return moved
+
+
 def main():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     try:
@@ -33,10 +42,7 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
 
         # find the charge moved with SN at 0.8 V or above
-        _, _, moved = frame.moved(header, netlist, OVEREXPOSED, CODE, folder, "fs_over")
-        if not 0 < moved < OVEREXPOSED:
-            raise fit.FitError(f"moved charge {moved:.0f} e- is outside the packet")
-        print(f"charge moved in the overexposed frame: {moved / 1e3:.1f} ke-", flush=True)
+        moved = moved_charge(header, netlist, folder)
 
         # confirm the line up to that charge
         charges = [round(moved * share) for share in CHECKS]

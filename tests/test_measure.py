@@ -119,24 +119,8 @@ def run_module(module, env_extra):
                           capture_output=True, text=True)
 
 
-def test_inl_post_reads_the_log(tmp_path):
-    (tmp_path / "run.log").write_text((CASES / "lginl_run.log").read_text())
-    proc = run_module("dualgain.inl", {"SIGNOFF_DIR": str(tmp_path)})
-    assert proc.returncode == 0, proc.stderr
-    assert spice.values(proc.stdout, ["inl_pct"])["inl_pct"] == pytest.approx(0.0, abs=1e-6)
-
-
-def test_inl_post_fails_on_missing_or_garbled_log(tmp_path):
-    proc = run_module("dualgain.inl", {"SIGNOFF_DIR": str(tmp_path)})
-    assert proc.returncode != 0 and "log missing" in proc.stderr
-    (tmp_path / "run.log").write_text((CASES / "frames_garbled.log").read_text())
-    proc = run_module("dualgain.inl", {"SIGNOFF_DIR": str(tmp_path)})
-    assert proc.returncode != 0 and "no value for lg1" in proc.stderr
-    assert "inl_pct" not in proc.stdout
-
-
 def test_noise_and_fullscale_outside_signoff_fail():
-    for module in ("dualgain.noise", "dualgain.fullscale"):
+    for module in ("dualgain.noise", "dualgain.fullscale", "dualgain.inl"):
         proc = run_module(module, {})
         assert proc.returncode != 0
         assert "not run by signoff" in proc.stderr

@@ -111,10 +111,28 @@ Testbenches
 and takes the loop gain as ``-v(x)/v(inn)``. The autozero copy closes the loop through
 ``dg_cds_switch``, and the read copy through ``dg_sh`` with ``rd_h`` asserted. Both load
 ``out`` with 1 pF of cap_mim_m3_1 and a ``dg_sh`` bank. Note that the break removes the
-amplifier's own gate from ``x``, so a replica input stage restores it. In the read copy a
-1 Gohm resistor from ``x`` to ``out`` gives the floating ``x`` its autozero level, far below
-the loop's band. The testbench includes ``cells/dg_cds.sp`` itself because it instantiates
-the amplifier and the switch apart, not ``dg_cds``.
+amplifier's own gate from ``x``, so a replica input stage restores it. The resistance of the
+read gates follows the levels of the stack, so the read loop is built 13 times, with ``out``
+held at 0.3 to 1.5 V in steps of 0.1 V. In each read copy two 1 Gohm resistors, one from
+``x`` to ``out`` and one from ``x`` to a level source, hold ``x`` at its autozero level and
+``out`` at the chosen level, far below the loop's band. A third holds node m at 0.35 V, the
+top of its settled level in the frame's reads. Every copy takes its references through its
+own source resistance, because copies that shared their reference nets moved each other's
+margins by 3 degrees. ``pm_deg`` is the least margin of the autozero copy and of every read
+copy, each of which is printed apart. The testbench includes ``cells/dg_cds.sp`` itself
+because it instantiates the amplifier and the switch apart, not ``dg_cds``.
+
+``settle`` drives the channel from a table of controls in ``bench/settle_controls.txt``,
+played by an XSPICE digital source through the sequencer's bridges and 1 kohm source
+resistance, because the sequencer's read lengths are fixed in its RTL. The table follows the
+sequencer's order and spacing, except that the first frame holds ``rd_h`` and the second
+holds ``rd_l`` for 4.5 us. The first frame reads a 33 ke- packet, the largest HG step that
+stays linear, and the second an 850 ke- packet, near the LG full scale at code 16.
+``dualgain.settle`` takes the final value 4.4 us after each held read switch closes, and the
+time after which ``out`` stays within 0.1 % of the step around it. It prints both reads, the
+worse as ``t_settle_us``, and the peaks of ``x`` and node m in the HG read. Piecewise-linear
+sources with edges on the 100 ns grid stopped the transient at 5.65 us with a timestep too
+small at tt, so the table is played by the digital source.
 
 ``startup`` ramps three copies of the bias with its loads (``dg_cds`` in unity gain and the
 column sink): one in 1 us, one in 100 us and one at a steady supply. The steady copy, forced

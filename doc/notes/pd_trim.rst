@@ -170,6 +170,14 @@ I(VDS = 1.5 V) / I(0.9 V)      1.028    1.033    1.024
 A mirror that feeds ``vbcol`` must be scaled from this device (W/L = 5 at L = 8 um). The
 gate area is 320 um2, so vbcol carries about 2.7 pF.
 
+The ``sink`` testbench holds SN at 0.8 V on the follower as it sits in the channel, with
+``dg_bias`` and the sink, and prints the sink's 2 ID/gm at that operating point
+(``vdsat_v``, row ``sink_saturation``) and the column level minus it (``margin_v``, row
+``sink_drain_margin``). It also prints ``knee_v``, the column level at which the sink's
+current falls 1 % below the straight line through its values at 0.8 and 1.0 V, from a DC
+sweep of a second copy. A 1 % fall from the current at 1 V is no measure of saturation here,
+because the output conductance alone lowers the current by 1 % at 0.83 V (ss).
+
 HDR trim bank
 -------------
 
