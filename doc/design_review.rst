@@ -4,7 +4,7 @@ Design review
 The plan of the channel was reviewed before design work started, and once more later by
 reading the plan and the specification. Each finding below was shown with a failing case. The
 last column names the row or testbench that now covers it. Rows whose name starts with
-``trim_``, ``read_`` or ``pd_`` are the project's own, in ``signoff/dualgain.toml``.
+``trim_``, ``read_``, ``sink_`` or ``pd_`` are the project's own, in ``signoff/dualgain.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,8 @@ last column names the row or testbench that now covers it. Rows whose name start
      - A pfet per plate holds every idle plate at vdd while rst is asserted, so it floats
        between about 0.7 V and vdd during the frame.
      - ``lg_inl`` and ``lg_full_scale`` at code 0 at every corner, and the row
-       ``trim_plate_floor`` (``lginl.plate_min_v`` at least 0 V in the 475 ke- frame).
+       ``trim_plate_floor`` (``lginl.plate_min_v`` at least 0 V in the frame at 95 % of
+       full scale).
    * - F2
      - Trim at ff with MIM low and at the crossings: with C_SN in junction and gate
        capacitance the ratio moves against the HDR capacitor and code 31 cannot reach 20.
@@ -80,6 +81,34 @@ last column names the row or testbench that now covers it. Rows whose name start
        the frame and adds the shot noise of the charge that moves on SN in a dark frame.
      - ``hg_noise`` at every corner, with the term ``sn_e`` printed, and the row ``sn_charge``
        (``noise.sn_moved_e`` within 50 e-).
+   * - R2
+     - The settling testbench took its final value at valid_h, 1.4 us after rd_h, so it could
+       never print more than 1.4 us, and it timed the HG read alone.
+     - Serious
+     - The testbench plays the sequencer's table with one read of each frame held 4.5 us and
+       takes the final value 4.4 us after the read switch closes. It times a 33 ke- HG step
+       and an 850 ke- LG step at code 16, and prints the worse.
+     - ``cds_settling``, and the planted fault ``out_load_in_picofarads`` (3.55 us at ss and
+       -20 C).
+   * - R3
+     - The stability testbench saw the read loop at one output level only.
+     - Moderate
+     - The read loop is broken with out held at 13 levels from 0.3 to 1.5 V, and the least
+       margin over them and the autozero phase is printed.
+     - ``cds_stability``. It now shows 31 degrees with out at 1.0 V at ss, which is not met.
+   * - R4
+     - The INL frames spanned 5 to 95 % of 500 ke-, 63 % of the full scale at ss.
+     - Moderate
+     - The INL testbench takes the full scale of its own corner and supply from one
+       overexposed frame at code 0, then spreads its ten frames from 5 to 95 % of it.
+     - ``lg_inl`` and ``trim_plate_floor``.
+   * - R5
+     - No row held the column sink's saturation voltage.
+     - Moderate
+     - The sink testbench prints the sink's 2 ID/gm with SN at 0.8 V, and the column level
+       minus it.
+     - Rows ``sink_saturation`` and ``sink_drain_margin``. The saturation row is not met at ff
+       (0.14 V).
    * - R6
      - Another seed gave offset sigmas of 2.29 and 2.37 mV, and the dark output moves by 0.18
        of any change of vref.
