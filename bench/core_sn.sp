@@ -16,8 +16,8 @@ Rvdd vdd_source vdd 1
 * with the diode copy and 5 uA that dg_bias gives it, placed here as kit devices because
 * those cells are not drawn.
 Xdut sn hdr col rst hdr_on vdd 0 dg_pixel
-XMsink col vbcol 0 0 sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMcopy vbcol vbcol 0 0 sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMsink col vbcol 0 0 sky130_fd_pr__nfet_01v8 W=100 L=8 ad=29 as=29 pd=200.58 ps=200.58
+XMcopy vbcol vbcol 0 0 sky130_fd_pr__nfet_01v8 W=100 L=8 ad=29 as=29 pd=200.58 ps=200.58
 Ibias vdd vbcol 5u
 XChold col 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
 

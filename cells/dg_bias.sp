@@ -22,10 +22,10 @@ XMS2 sense vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58
 XMS1 vbp sense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, pulls vbp low only while the loop is dead
 
 * column sink gate
-* XMC is a copy of the column sink (nfet_01v8 W=40 L=8) and XMP3 feeds it twice the
+* XMC is a copy of the column sink (nfet_01v8 W=100 L=8) and XMP3 feeds it twice the
 * reference, 5 uA at tt.
 XMP3 vbcol vbp vdd vdd sky130_fd_pr__pfet_01v8 W=17.32 L=4 ad=5.023 as=5.023 pd=35.22 ps=35.22 $ twice XMP1, 5 uA into the column copy
-XMC vbcol vbcol vss vss sky130_fd_pr__nfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ the column sink device itself, so the column carries 5 uA
+XMC vbcol vbcol vss vss sky130_fd_pr__nfet_01v8 W=100 L=8 ad=29 as=29 pd=200.58 ps=200.58 $ the column sink device itself, so the column carries 5 uA
 
 * nfet cascode gate
 * About 1.4 uA. XMNT copies the nfet cascode at its current density, and XR2 (120 kohm)
