@@ -19,7 +19,7 @@ XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40
 * read gate
 .subckt dg_sh_tg a b on onb vdd vss
 XMN a on b vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ L 0.35 cuts the leakage at 85 C; W 2.5 keeps the loop damped with out near 1 V at ss
-XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twice the nfet, passes x up to 2 V; L 0.35 for leakage
+XMP a onb b vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt, so the gate conducts through mid-rail at ss, -20 C and 1.71 V, where a standard pfet with its body effect is off; L 0.5 keeps its leakage at pA at 85 C
 .ends dg_sh_tg
 
 * sample switches of one hold capacitor

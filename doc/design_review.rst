@@ -28,7 +28,7 @@ last column names the row or testbench that now covers it. Rows whose name start
      - Trim at ff with MIM low and at the crossings: with C_SN in junction and gate
        capacitance the ratio moves against the HDR capacitor and code 31 cannot reach 20.
      - Serious
-     - About 4.1 fF of C_SN is cap_mim_m3_1, so the ratio follows the MIM corner. Every trim
+     - About 3.1 fF of C_SN is cap_mim_m3_1, so the ratio follows the MIM corner. Every trim
        bit is a MIM swap of equal perimeter, so its step follows the MIM area capacitance.
      - ``ratio_trimmed`` and ``ratio_held`` at every corner. The crossing runs are not built
        yet and are listed in ``signoff/pending``.

@@ -115,3 +115,59 @@ over capm as met4 over met3. Every MIM top plate is now reached through a small 
 The top-plate tracks moved from met5 at 1.6 um spacing to met4 at 2.6 um, which brought each
 top plate's parasitic from about 12 fF to 6.8 to 7.1 fF (``signoff extract`` and
 ``core_hold`` on the extracted array).
+
+Passive cells with a floating substrate
+---------------------------------------
+
+The first extracted dg_trim_caps and dg_sh_caps had no tap, so Magic returned every
+parasitic to the substrate against an internal net, untied_substrate, which floated in the
+channel. It joined all the plates of each array through 2 to 7 fF each. Both cells now have
+a p-tap strip along their foot on a vss port, and the channel ties it to vss.
+
+Hold capacitors coupled through their routing channel
+-----------------------------------------------------
+
+With the drawn hold array the first frame after power-up read a dark LG difference of
+4.6 mV against 0.45 mV on the schematic, and the trim measured a gain ratio of 25 to 33 at
+code 16 at every crossing. The plates of the four capacitors start at arbitrary levels
+(about 0.73 V) and the LG and HG signal plates then swing by about 0.5 V to the column in
+the first frame. The extracted array coupled those swings into the held reset pairs through
+1.9 fF between the lr and ls top-plate tracks, 2.0 to 2.3 fF between neighbouring
+bottom-plate tracks and more through the stubs. The tracks are now separated by vss lines
+on met3 and met4, which brings the track couplings under 1.5 fF and the first-frame error to
+1.3 mV (scratch gain testbench at tt, extracted). The rest is between neighbouring columns
+of the array. The trim procedure now runs a dark frame before its two flat fields, because
+its fields of 5 and 25 ke- give LG differences of only 6 and 30 mV.
+
+Gain ratio moved by the drawn HDR node
+--------------------------------------
+
+With the core drawn the chain testbench gave a ratio of 23.9 at code 16 and tt against 21.2
+on the schematic, and the trim could not reach 20 even at code 0. The drawn hdr net carries
+about 15 fF that the schematic lacked (the met4 top-plate bus and the MIM top plates over
+the substrate, the drawn gate junctions, and the idle trim plates' own parasitics), and the
+lower HG reset level that the kick-down gate gives raised the HG gain against the LG gain by
+about 6 %. C_HDR0 is now 29.6 fF (W = L = 3.7 um), which keeps 525 ke- of full scale at ff,
+1.71 V and MIM low, and the MIM of SN went back up to W = L = 1.1 um (6.4 fF of C_SN at
+tt). The trim procedure then measures 20.7 at code 16 and tt (scratch gain testbench,
+extracted).
+
+Column sink out of saturation at ff
+-----------------------------------
+
+The sink testbench gave 0.140 V of 2 ID/gm at ff and 85 C for the W 40 / L 8 sink, over the
+0.12 V that keeps the follower linear, because res_high_po at its low corner lets the bias
+deliver 6.5 uA. The sink and its copy in dg_bias are now W 100 / L 8, which gives 0.115 V at
+ff and 0.083 V at ss (``sink`` at each corner).
+
+Read loop ringing with out near 1 V at ss
+-----------------------------------------
+
+With the read loop broken at thirteen output levels the stability testbench gave 30.8 deg of
+phase margin at ss with out at 1.0 V, and a 9 ke- HG read at ss and -20 C rang for 1.4 us.
+A DC sweep of one read gate at ss, -20 C and 1.71 V showed 755 kohm at 1.0 V: the nfet is
+under threshold there and the standard pfet, whose body sits at vdd, has its threshold lifted
+to about 1 V. A 1 pF load on out only brought the margin to 43 deg. The read gates' pfet is
+now pfet_01v8_lvt at L = 0.5 um, which leaves at most 10 kohm over the whole range at ss and
+leaks under 1 pA at ff with 0.3 V across it, and the least margin at ss is 71.4 deg in the
+autozero phase, with every read level near 80 deg (``stab`` at ss and ff).

@@ -151,24 +151,23 @@ still pulls sn down by the full 85 mV.
 Column current sink
 -------------------
 
-``dg_colbias`` is one nfet_01v8 with W = 40 um and L = 8 um. A W = 2 um device would need
-about 0.97 V of VGS for 5 uA (strong inversion, 2 ID/gm of 0.40 V at ss), so the width was raised
-until gm/ID at ss and -20 C passed 19. The operating point was taken with VDS = 0.9 V and the
-gate swept for 5 uA.
+``dg_colbias`` is one nfet_01v8 with W = 100 um and L = 8 um, and the diode copy in
+``dg_bias`` is the same device. A W = 2 um device would need about 0.97 V of VGS for 5 uA
+(strong inversion, 2 ID/gm of 0.40 V at ss). The first sink was W = 40 um, sized for gm/ID
+above 19 at ss and -20 C. The ``sink`` testbench then showed 0.140 V of 2 ID/gm at ff and
+85 C, where res_high_po at its low corner lets the bias give 6.5 uA, so the width went to
+100 um, deeper into weak inversion. The gate area of 800 um2 puts about 7 pF on vbcol.
 
-============================== ======== ======== ========
-Figure at 5 uA                 tt       ss       ff
-============================== ======== ======== ========
-VGS (V)                        0.604    0.646    0.557
-gm/ID (1/V)                    17.3     19.2     15.3
-2 ID/gm (V)                    0.116    0.104    0.131
-gm/gds                         363      347      376
-I(VDS = 0.15 V) / I(0.9 V)     0.949    0.947    0.947
-I(VDS = 1.5 V) / I(0.9 V)      1.028    1.033    1.024
-============================== ======== ======== ========
+================================== ======== ======== ========
+Sink on its bias, SN at 0.8 V      tt       ss       ff
+================================== ======== ======== ========
+Current (uA)                       4.85     3.84     6.45
+2 ID/gm (V), row sink_saturation   0.097    0.083    0.115
+Column level (V)                   0.213    0.174    0.247
+Drain margin (V)                   0.116    0.091    0.131
+================================== ======== ======== ========
 
-A mirror that feeds ``vbcol`` must be scaled from this device (W/L = 5 at L = 8 um). The
-gate area is 320 um2, so vbcol carries about 2.7 pF.
+The figures come from ``signoff sim signoff/dualgain.toml sink --corner X`` on the schematic.
 
 The ``sink`` testbench holds SN at 0.8 V on the follower as it sits in the channel, with
 ``dg_bias`` and the sink, and prints the sink's 2 ID/gm at that operating point

@@ -28,7 +28,7 @@ to 20. The pixel follows the dual-gain voltage-sampling pixel of the EuroCMOSHF 
 | dg_pixel | storage node (MIM part of C_SN), pfet reset, lvt source follower with its body on its source, CMOS gate to hdr with its drivers, kick-down gate on SN, HDR base capacitor | drawn |
 | dg_trim_caps | five pairs of MIM capacitors, each a square and a strip of equal perimeter, binary steps of 1 % of 114 fF | drawn |
 | dg_trim | the switches and idle holders of the trim plates, idle plates held at vdd during reset | schematic |
-| dg_colbias | one W 40 / L 8 nfet sink of 5 uA | schematic |
+| dg_colbias | one W 100 / L 8 nfet sink of 5 uA | schematic |
 | dg_sh_caps | four 0.5 pF MIM hold capacitors, each four units in common centroid, with a ring of dummies | drawn |
 | dg_sh | top-plate, bottom-plate and read switches with their drivers | schematic |
 | dg_cds | folded-cascode OTA with nfet input pair and its autozero switch | schematic |
