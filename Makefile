@@ -7,6 +7,7 @@ include mk/rtl.mk
 include mk/gmid.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/offset.mk
 
 .PHONY: all deps frame test pytest signoff pending clean
 

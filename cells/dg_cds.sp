@@ -4,35 +4,42 @@
 .subckt dg_cds_ota inn inp out vbn vbp vcn vcp vdd vss
 
 * tail
-* 5 uA at gm/ID 9, twice the reference, saturated with the tail node at 0.49 V at ss
-XM0 tail vbn vss vss sky130_fd_pr__nfet_01v8 W=3.6 L=4 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 5 uA at gm/ID 9, saturated with the tail at 0.49 V at ss
+* 10.6 uA at gm/ID 9, four times the reference, so the pair's gm outweighs the folding
+* sources and the mirror in the input-referred offset
+XM0 tail vbn vss vss sky130_fd_pr__nfet_01v8 W=7.2 L=4 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ 10.6 uA, so the pair's gm outweighs the folding sources'
 
 * input pair
-* 2.5 uA each at gm/ID 22, 32 um2 each for under 1 mV of offset sigma
-XM1 fold_n inn tail vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 um2 for under 1 mV of offset sigma, gm/ID 22
-XM2 fold_p inp tail vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM1
+* 5.3 uA each at gm/ID 22, 64 um2 each. A larger pair loads x enough to cost phase in
+* the autozero loop.
+XM1 fold_n inn tail vss sky130_fd_pr__nfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 64 um2 for 0.6 mV of offset sigma, gm/ID 22
+XM2 fold_p inp tail vss sky130_fd_pr__nfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XM1
 
 * folding sources
-* 5.8 uA each at gm/ID 10 and 80 um2 each. At 26 um2 they would set most of the
-* offset, so they are three times larger and kept out of weak inversion.
-XM3 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 80 um2 at L 4, out of weak inversion for matching
-XM4 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XM3
+* 8.4 uA each at gm/ID 10, 524 um2 each. L 8 halves their offset against L 4 at the same
+* current, and their drains stay 0.05 V above saturation at ss.
+XM3 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 W=65.5 L=8 ad=18.995 as=18.995 pd=131.58 ps=131.58 $ L 8 and 524 um2 for matching, 8.4 uA at tt
+XM4 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 W=65.5 L=8 ad=18.995 as=18.995 pd=131.58 ps=131.58 $ matches XM3
 
 * pfet cascodes
-* 3.3 uA each at gm/ID 16, L=1 for about three times the intrinsic gain of L=0.5
+* 3.1 uA each at gm/ID 16, L=1 for about three times the intrinsic gain of L=0.5
 XM5 out vcp fold_n vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L 1 for three times the intrinsic gain of L 0.5
 XM6 mirror vcp fold_p vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM5
 
 * nfet cascodes
-* 3.3 uA each at gm/ID 21, 0.05 V of saturation at the bottom of the swing
+* 3.1 uA each at gm/ID 21, 0.05 V of saturation at the bottom of the swing
 XM7 out vcn sink_n vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 21, 0.05 V of saturation at the bottom of the swing
 XM8 mirror vcn sink_p vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM7
 
 * low-voltage cascode mirror
-* 3.3 uA each, 32 um2 each for matching; W/L 8 for a saturation voltage under 0.1 V, so out
-* stays linear down to 0.27 V at ff and 85 C
-XM9 sink_n mirror vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 um2, W/L 8 so out stays linear down to 0.27 V
-XM10 sink_p mirror vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM9
+* 3.1 uA each, 72 um2 each. W/L 8 keeps the saturation voltage under 0.1 V, so out stays
+* linear down to 0.28 V at ff. A larger mirror puts its pole too near the loop's band.
+XM9 sink_n mirror vss vss sky130_fd_pr__nfet_01v8 W=24 L=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 72 um2, W/L 8 so out stays linear down to 0.28 V
+XM10 sink_p mirror vss vss sky130_fd_pr__nfet_01v8 W=24 L=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XM9
+
+* compensation
+* The pair's larger gm would raise the unity-gain frequency towards the mirror pole. About
+* 2.3 pF on out brings it back to 4 to 6 MHz in the autozero phase.
+XCc out vss sky130_fd_pr__cap_mim_m3_1 W=34 L=34 MF=1 $ 2.3 pF, phase margin above 65 deg at every corner
 
 .ends dg_cds_ota
 
@@ -46,10 +53,10 @@ XMN2 onp onb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 XMP2 onp onb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for equal edges
 
 * transmission gate
-* Equal halves cancel most of the charge released onto x when az falls, and both stay
-* small. The step at out is under 0.15 mV with 0.5 pF of feedback at every corner.
-XMN a onp b vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the pfet, so their charges cancel on x
-XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the nfet, small for little charge on x
+* Equal halves cancel most of the charge released onto x when az falls. W 2 rather than 0.84
+* gives 3 deg more phase margin in the autozero loop, where x carries the pair's 0.3 pF.
+XMN a onp b vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the pfet, so their charges cancel on x
+XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the nfet, W 2 for the pole on x
 
 .ends dg_cds_switch
 
