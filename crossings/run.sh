@@ -16,8 +16,11 @@ for corner in $corners; do
     echo "$bench $corner"
   done
 done | xargs -P "$jobs" -n 2 sh -c '
+  # The trim runs its 27 C and 1.8 V point only, where the code is picked.
+  extra=""
+  [ "$0" = trim ] && extra="--at temp=27 --at vdd=1.8"
   echo "running $0 at $1"
-  signoff sim '"$config"' "$0" --corner "$1" --out '"$out"'/"$0.$1" > '"$out"'/"$0.$1.log" 2>&1
+  signoff sim '"$config"' "$0" --corner "$1" $extra --out '"$out"'/"$0.$1" > '"$out"'/"$0.$1.log" 2>&1
   echo "finished $0 at $1"'
 
 # collect the figures and every row's verdict
