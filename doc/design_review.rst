@@ -94,8 +94,9 @@ last column names the row or testbench that now covers it. Rows whose name start
      - The stability testbench saw the read loop at one output level only.
      - Moderate
      - The read loop is broken with out held at 13 levels from 0.3 to 1.5 V, and the least
-       margin over them and the autozero phase is printed.
-     - ``cds_stability``. It now shows 31 degrees with out at 1.0 V at ss, which is not met.
+       margin over them and the autozero phase is printed. It showed 31 deg with out at 1.0 V
+       at ss, where both halves of the read gate were off. The read gates' pfet is now lvt.
+     - ``cds_stability`` at every corner.
    * - R4
      - The INL frames spanned 5 to 95 % of 500 ke-, 63 % of the full scale at ss.
      - Moderate
@@ -107,14 +108,16 @@ last column names the row or testbench that now covers it. Rows whose name start
      - Moderate
      - The sink testbench prints the sink's 2 ID/gm with SN at 0.8 V, and the column level
        minus it.
-     - Rows ``sink_saturation`` and ``sink_drain_margin``. The saturation row is not met at ff
-       (0.14 V).
+     - Rows ``sink_saturation`` and ``sink_drain_margin`` at every corner. The first sink gave
+       0.14 V at ff, so it is now W 100 / L 8.
    * - R6
      - Another seed gave offset sigmas of 2.29 and 2.37 mV, and the dark output moves by 0.18
        of any change of vref.
      - Moderate
      - The offset testbench prints the amplifier, held-sample and stack parts of each offset.
-       A make target runs 300 samples outside CI.
+       The amplifier was the largest part, so its pair, folding sources and mirror are larger,
+       its tail current is doubled and 2.3 pF on out holds its bandwidth. A make target runs
+       300 samples outside CI.
      - ``cds_offset_hg`` and ``cds_offset_lg``, and the recorded 300-sample run.
    * - R7
      - A fresh clone ran CI in 1247 s on 8 cores before the drawn core existed.
