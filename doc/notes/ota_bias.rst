@@ -17,26 +17,45 @@ below are at tt (1.8 V, 27 C) in unity gain with ``x`` at 1.2 V.
 ============================ ================ ========= ======= ==========================
 Device                       W/L (um)         Current   gm/ID   Reason
 ============================ ================ ========= ======= ==========================
-XM0 tail                     3.6/4            4.9 uA    9       twice the reference
-XM1, XM2 input pair          16/2 each        2.45 uA   22      offset, 32 um2 each
-XM3, XM4 folding sources     20/4 each        5.6 uA    10      offset, 80 um2 each
-XM5, XM6 pfet cascodes       16/1 each        3.2 uA    16      gain, swing
-XM7, XM8 nfet cascodes       8/0.5 each       3.2 uA    21      swing
-XM9, XM10 mirror             16/2 each        3.2 uA    20      offset, 32 um2 each, swing
-TG in dg_cds_switch          0.84/0.15 each                     charge balance
+XM0 tail                     7.2/4            10.6 uA   9       four times the reference
+XM1, XM2 input pair          32/2 each        5.3 uA    22      offset, 64 um2 each
+XM3, XM4 folding sources     65.5/8 each      8.4 uA    10      offset, 524 um2 each
+XM5, XM6 pfet cascodes       16/1 each        3.1 uA    16      gain, swing
+XM7, XM8 nfet cascodes       8/0.5 each       3.1 uA    21      swing
+XM9, XM10 mirror             24/3 each        3.1 uA    21      offset, 72 um2 each, swing
+XCc compensation             MIM 34 x 34      2.3 pF            phase margin
+TG in dg_cds_switch          2/0.15 each                        charge balance, pole on x
 ============================ ================ ========= ======= ==========================
 
-The amplifier draws 11.2 uA at tt, 8.9 uA at ss and 14.8 uA at ff. The matched devices are
+The amplifier draws 16.9 uA at tt, 13.8 uA at ss and 21.8 uA at ff. The matched devices are
 separate instances. With the areas first planned (16, 28 and 9 um2) the offset sigma was
-3.7 mV at tt, and the folding sources set most of it, then the mirror. The pair was doubled
-in area, the folding sources were made three times larger at L = 4 so that they leave weak
-inversion, the mirror went to 32 um2, and the folding current fell from 7.5 to 5.6 uA. The
-offset sigma is now 1.5 mV, at the cost of 4 uA of the 15 uA planned and a higher unity-gain
-frequency than the planned 5 MHz.
+3.7 mV at tt, and the folding sources set most of it, then the mirror. A first resize (pair
+16/2, folding sources 20/4, mirror 16/2, tail 3.6/4) brought it to 1.5 mV, with the three
+pairs of devices adding about equally (0.84, 0.95 and 1.04 mV input-referred), because the
+folding sources and the mirror had as much gm as the pair. These shares come from a scratch
+ngspice deck at tt that steps a source in series with each gate and weights each shift of
+``out`` by the kit's threshold mismatch for that device, which is the only mismatch that the
+kit's models draw.
+
+The present sizes raise the pair's gm rather than only the areas. The tail carries twice its
+former current, so the folding sources and the mirror reach the input through 0.75 and 0.58
+of their offset. The folding sources went to L 8, which halves their offset at the same
+current, and the mirror to 72 um2. Each pair of devices now adds 0.59 (pair), 0.27 (folding
+sources) and 0.32 mV (mirror), 0.73 mV in all. Two things limit it. A larger pair puts its
+gate on ``x`` and costs phase margin in the autozero loop (a 32/4 pair left 27 deg at ss),
+and a larger mirror brings its pole near the loop's band. The higher gm alone would have
+raised the unity-gain frequency towards those poles, so ``XCc`` (2.3 pF on ``out``) brings
+it back to 4 to 6 MHz. The cascodes keep their former current and sizes, so the replicas in
+``dg_bias`` still match their current density.
+
+Note that the folding sources (L 8) copy a reference at L 4, so their current relative to
+the tail moves with the corner. The cascode branch carries 3.1 uA at tt, 2.4 uA at ss and
+4.3 uA at ff.
 
 The autozero gate has equal nfet and pfet halves. A pfet four times wider released enough
 charge to move ``out`` by -0.9 mV (tt) and -1.4 mV (ff) with 0.5 pF of feedback. With equal
-halves the step is 0.02 to 0.14 mV.
+halves of 0.84 um the step was 0.02 to 0.14 mV. The halves are now 2 um wide, which gives the
+autozero loop 3 deg more phase margin with the larger pair on ``x``.
 
 Bias
 ----
@@ -75,34 +94,35 @@ Results
 -------
 
 Every figure below comes from ``signoff sim`` of the named testbench from the project root,
-on the schematic, with the mirror at 8/4, the column copy at W 2 / L 8 and the read gates of
-dg_sh at W 0.84 / L 0.15, as the amplifier was first designed. The offset sigma comes from
-``ota_open`` with ``--samples 30``. The mirror was later made 16/2 so that out stays linear
-down to 0.27 V at ff, and the read gates were widened. The whole sign-off run on the final
-netlists gives a least phase margin of 71.2 deg (ss) and an output offset sigma of 1.97 mV
-(30 samples at tt); the README holds those figures.
+on the schematic of the amplifier with the sizes above. ``stab`` was run with
+``--schematic``, so ``dg_sh_caps`` is its schematic there, because the testbench does not
+converge to an operating point with the extracted capacitor array (singular matrix on the
+array's floating internal nets). The offset sigma comes from ``offset`` with
+``--samples 30`` on the extracted core, as X0 minus ``vref`` (``x0_offset_mv``).
 
 ======================================= ======= ======= ======= ========================
 Figure                                  tt      ss      ff      Bench
 ======================================= ======= ======= ======= ========================
-phase margin, least (deg)               67.9    68.2    66.2    ``stab`` (pm_deg)
-phase margin, autozero (deg)            67.9    68.2    66.2    ``stab``
-phase margin, read (deg)                75.4    75.0    75.2    ``stab``
-unity-gain frequency, autozero (MHz)    7.44    6.24    9.20    ``stab``
-unity-gain frequency, read (MHz)        5.16    4.46    6.15    ``stab``
-start-up time (us)                      0.82    0.88    0.72    ``startup``
-open-loop gain (dB)                     71.6    71.6    70.1    ``ota_open``
-unity-gain frequency into 1 pF (MHz)    7.87    6.61    9.66    ``ota_open``
-output range, gain above 60 dB (V)      0.30 to 0.25 to 0.37 to ``ota_open``
-                                        1.43    1.39    1.43
-slew rate, falling (V/us)               3.54    2.63    5.00    ``ota_open``
-0.1 % settling of a 0.8 V step (us)     0.46    0.59    0.35    ``ota_open``
-offset sigma, 30 samples (mV)           1.48                    ``ota_open``
+phase margin, least (deg)               67.9    65.6    69.4    ``stab`` (pm_deg)
+phase margin, autozero (deg)            67.9    65.6    69.4    ``stab``
+phase margin, read (deg)                77.2    73.4    79.3    ``stab``
+unity-gain frequency, autozero (MHz)    4.76    4.08    5.74    ``stab``
+unity-gain frequency, read (MHz)        2.41    2.18    2.71    ``stab``
+start-up time (us)                      2.29    2.34    2.11    ``startup``
+open-loop gain (dB)                     78.2    77.0    78.5    ``ota_open``
+unity-gain frequency into 1 pF (MHz)    5.04    4.30    6.11    ``ota_open``
+output range, gain above 60 dB (V)      0.24 to 0.21 to 0.28 to ``ota_open``
+                                        1.44    1.41    1.45
+slew rate, falling (V/us)               1.71    1.17    2.65    ``ota_open``
+0.1 % settling of a 0.8 V step (us)     0.72    0.94    0.54    ``ota_open``
+X0 offset sigma, 30 samples (mV)        0.77                    ``offset``
 ======================================= ======= ======= ======= ========================
 
 The settling and slew figures are from the ``ota_open`` subtractor copy (0.5 pF input and
-feedback capacitors, 1 pF load), not from the whole channel. The output range above 40 dB
-of gain reaches 0.18 to 1.46 V at ss.
+feedback capacitors, 1 pF load), not from the whole channel. In the whole channel the HG
+read settles to 0.1 % in 0.71 us at ss and -20 C and 0.70 us at ss and 85 C (``settle``). The
+start-up is slower than with the former sizes (0.7 to 0.9 us), because ``vbp`` now drives
+the gates of the L 8 folding sources and ``out`` carries ``XCc``.
 
 Testbenches
 -----------
@@ -149,9 +169,7 @@ trapezoidal ringing on its probe sources alone exceeded the 2 % band at ss.
 Open items
 ----------
 
-- The amplifier draws 11.2 uA at tt instead of 15 uA, and its unity-gain frequency is about
-  8 MHz into 1 pF instead of 5 MHz, as a result of the offset changes above.
-- The output range above 60 dB of gain reaches 1.39 V at ss, short of 1.45 V. It covers the
-  reads, which stay below the autozero level plus a few tens of mV.
-- At ff the range above 60 dB of gain starts at 0.37 V (0.26 V above 40 dB).
+- At ff the range above 60 dB of gain starts at 0.28 V.
 - Recovery after a clipped read with ``x`` near 2.0 V was not simulated here.
+- ``stab`` does not run with the extracted ``dg_sh_caps``, so its margins are from the
+  schematic of the capacitor array.
