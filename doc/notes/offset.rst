@@ -60,8 +60,11 @@ Every run below is at tt with the drawn core (``dg_pixel``, ``dg_trim_caps``,
 signoff reports the rows as met on the schematic. The first run is on the amplifier sizes
 before this change, and the others on the sizes in the note on the CDS amplifier and bias.
 The 30-sample runs are ``signoff sim signoff/dualgain.toml offset --corner tt --samples 30``,
-and the 300-sample run is ``make offset300 OFFSET300_JOBS=6`` on the present sizes. All
-figures are in mV.
+and the 300-sample run is ``make offset300 OFFSET300_JOBS=6`` on the present amplifier sizes.
+All figures are in mV. These runs were made on the channel as it stood before four later
+changes: the lvt pfet in the read gates, the vss tap and track shields of the hold array,
+C_HDR0 of 29.6 fF and the MIM of SN at W = L = 1.1 um. The 300-sample run was not repeated on
+the final channel. The 30-sample rows of the final channel are in the README's results.
 
 ================ =========== =========== =========== ===========
 Figure           Sigma       Sigma       Sigma       Mean
