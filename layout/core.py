@@ -37,6 +37,7 @@ PAD = 0.33            # poly around a gate licon
 LI_PAD = 0.35
 LI_MIN_LENGTH = 0.37  # keeps a one-contact strip above the li area rule
 PLATE = 0.14          # met3 bottom plate around capm
+LEDGE = 2.0           # dummy ledge out to the vss ring, past capm.11 from its neighbours
 
 # cut and landing pads below and above it, for each metal of a stack
 STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
@@ -483,7 +484,7 @@ def dummy(cell, x, y, size, dx, dy):
 
     contact_x, contact_y = point(-0.4)
     mim(cell, x, y, size, size, [(contact_x - 0.1, contact_y - 0.1, contact_x + 0.1, contact_y + 0.1)])
-    band(cell, "met3", point(0), point(1.0), size / 2 + PLATE)
+    band(cell, "met3", point(0), point(LEDGE), size / 2 + PLATE)
     stack(cell, *point(0.6), "met3", "met4")
     band(cell, "met4", point(-0.6), point(0.8), 0.2)
 
@@ -580,7 +581,18 @@ def sh_caps():
         rect(cell, "met3", x_shield, y - 0.15, x1, y + 0.15)
         rect(cell, "met4", x_shield, y - 0.15, x1, y + 0.15)
         stack(cell, x_shield, y, "met1", "met4")
+    # Tie the dummies to vss through a met3 ring on their ledges, so no plate floats. The ring
+    # keeps 1.34 um from every capm that it does not belong to.
+    ring = (left - LEDGE, rows[5] - LEDGE, right + unit + LEDGE, rows[0] + unit + LEDGE)
+    rect(cell, "met3", ring[0] - 0.2, ring[1] - 0.2, ring[2] + 0.2, ring[1] + 0.2)
+    rect(cell, "met3", ring[0] - 0.2, ring[3] - 0.2, ring[2] + 0.2, ring[3] + 0.2)
+    rect(cell, "met3", ring[0] - 0.2, ring[1] - 0.2, ring[0] + 0.2, ring[3] + 0.2)
+    rect(cell, "met3", ring[2] - 0.2, ring[1] - 0.2, ring[2] + 0.2, ring[3] + 0.2)
+
+    # drop the ring and the shields to the tap
+    stack(cell, ring[0], ring[1], "met1", "met3")
     tap_top = substrate(cell)
+    rect(cell, "met1", ring[0] - 0.15, tap_top - 0.1, ring[0] + 0.6, ring[1])
     rect(cell, "met1", x_shield - 0.15, tap_top - 0.1, x_shield + 0.15, max(shields))
     return cell
 
