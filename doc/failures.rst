@@ -171,3 +171,32 @@ to about 1 V. A 1 pF load on out only brought the margin to 43 deg. The read gat
 now pfet_01v8_lvt at L = 0.5 um, which leaves at most 10 kohm over the whole range at ss and
 leaks under 1 pA at ff with 0.3 V across it, and the least margin at ss is 71.4 deg in the
 autozero phase, with every read level near 80 deg (``stab`` at ss and ff).
+
+Autozero loop margin lost to a larger input pair
+------------------------------------------------
+
+The first larger amplifier (pair W 32 / L 4, folding sources L 8) gave 33.9, 27.0 and 38.9 deg
+of phase margin in the autozero loop at tt, ss and ff (``stab --schematic``), because the
+pair put about 0.6 pF on x behind the autozero gate while its higher gm raised the unity-gain
+frequency. The pair is now W 32 / L 2, 2.3 pF of MIM on out holds the crossover at 4 to 6 MHz
+and the autozero gate's halves are W 2, which gives 67.9, 65.6 and 69.4 deg. L 8 folding
+sources that copied the L 4 reference at the plain W/L ratio also starved the cascode branch
+to 1.2 uA, so their width was set by simulation (W 65.5, 8.4 uA at tt).
+
+Floating dummy plates and the operating point
+---------------------------------------------
+
+With the first drawn hold array, whose dummies had their plates shorted and otherwise
+floating, every operating point of a deck with dg_sh_caps hit a singular matrix on the
+dummies' nets. The stability testbench then measured nothing, and the noise estimate's
+.noise decks ran on a failed operating point and printed 2.7 e- of column noise and 81 e-
+moved on SN at tt. The dummies are now tied to vss through a met3 ring on their ledges, and
+the same testbench gives 13.6 e- of column noise and 15.8 e- moved (``noise`` at tt).
+
+Breakpoints on the sequencer's grid
+-----------------------------------
+
+Piecewise-linear control sources with their edges on the 100 ns grid stopped ngspice with
+"timestep too small" at 5.65 us in the first reworked settling testbench. The settling
+testbench now plays its control table through digital sources and bridges with the
+sequencer's edges.

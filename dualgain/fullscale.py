@@ -1,6 +1,5 @@
 """Low-gain full scale"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -32,14 +31,11 @@ def moved_charge(header, netlist, folder, name="fs_over"):
 
 
 def main():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     try:
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise spice.SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        env = spice.environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        header = Path(env["SIGNOFF_HEADER"]).read_text()
+        netlist = env["SIGNOFF_NETLIST"]
+        folder = Path(env["SIGNOFF_DIR"])
 
         # find the charge moved with SN at 0.8 V or above
         moved = moved_charge(header, netlist, folder)

@@ -1,6 +1,5 @@
 """Low-gain INL over the corner's own full scale"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -34,14 +33,11 @@ def evaluate(log, packets, full_scale):
 
 
 def main():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     try:
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise spice.SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        env = spice.environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        header = Path(env["SIGNOFF_HEADER"]).read_text()
+        netlist = env["SIGNOFF_NETLIST"]
+        folder = Path(env["SIGNOFF_DIR"])
 
         # full scale of this corner and supply
         full_scale = fullscale.moved_charge(header, netlist, folder)

@@ -1,7 +1,6 @@
 """High-gain read noise estimate"""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -146,15 +145,12 @@ def moved_electrons(drop_dark, drop_bright, packet):
 
 
 def main():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
     try:
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise spice.SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        env = spice.environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"))
+        header_path = env["SIGNOFF_HEADER"]
+        netlist = env["SIGNOFF_NETLIST"]
+        folder = Path(env["SIGNOFF_DIR"])
+        kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
         header = Path(header_path).read_text()
 
         # HG gain at out and the charge moved on SN, from a dark frame and a lit one

@@ -50,6 +50,14 @@ def corner_header(header, vdd=None, temp=None):
     return "\n".join(lines)
 
 
+def environment(names):
+    """Return signoff's variables of a command testbench, or raise when one is unset."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
 def run(deck, folder, name):
     """Run one deck in batch mode and return its log, or raise on any failure."""
     if shutil.which("ngspice") is None:

@@ -1,6 +1,5 @@
 """Gain-ratio trim procedure"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -45,17 +44,10 @@ def measure(header, netlist, code, folder, name):
     return fit.ratio(hg, lg)
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise spice.SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {name: os.environ[name] for name in names}
-
-
 def main():
     try:
-        env = environment()
+        env = spice.environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                 "SIGNOFF_VDD", "SIGNOFF_TEMP"))
         folder = Path(env["SIGNOFF_DIR"])
         vdd = float(env["SIGNOFF_VDD"])
         temp = float(env["SIGNOFF_TEMP"])
