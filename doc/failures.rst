@@ -200,3 +200,15 @@ Piecewise-linear control sources with their edges on the 100 ns grid stopped ngs
 "timestep too small" at 5.65 us in the first reworked settling testbench. The settling
 testbench now plays its control table through digital sources and bridges with the
 sequencer's edges.
+
+LG read after a clipped HG read at ss
+-------------------------------------
+
+The first whole sign-off with the larger amplifier gave an LG full scale of 0 ke- at ss (the
+check frame at 50 % fell 20 % off the line), an LG INL of 9.1 % and a chain ratio of 25.8,
+all at ss. In every frame whose HG read clips, out sits near 0.3 V when the second az
+starts, and the amplifier, with 2.3 pF on out, slews back at about 1.6 V/us at ss and
+-20 C. After the 0.6 us of the second az it had reached 1.14 V, so the LG read started from
+an X0 62 mV low (scratch three-frame deck at ss, 36, 108 and 180 ke- at code 0). The second
+az now lasts 1.0 us and each read 1.2 us, within the same 5 us read step, and the same deck
+gives X0 at 1.1999 V before each LG read and LG outputs of 17, 108 and 200 mV.

@@ -9,7 +9,7 @@ from . import fit, frame, spice
 
 BOLTZMANN = 1.380649e-23
 CDS_TIME = 1.5e-6
-READ_TIME = 1.4e-6
+READ_TIME = 1.2e-6
 GAIN_PACKETS = (0, 10000)
 
 

@@ -35,8 +35,8 @@ module dg_seq (
   // pulse lengths inside the steps
   localparam int TxTicks        = 5;
   localparam int FirstAzTicks   = 10;
-  localparam int SecondAzTicks  = 6;
-  localparam int ReadPairTicks  = 14;
+  localparam int SecondAzTicks  = 10;
+  localparam int ReadPairTicks  = 12;
   localparam int ValidTicks     = 2;
 
   // step boundaries

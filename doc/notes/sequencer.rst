@@ -69,10 +69,10 @@ b_hs      31 to 43
 s_hs      32 to 44
 b_ls      46 to 61
 s_ls      47 to 62
-az        idle to 73, 89 to 95, 111 to idle
-rd_h      74 to 88
-valid_h   85 to 87
-rd_l      96 to 110
+az        idle to 73, 87 to 97, 111 to idle
+rd_h      74 to 86
+valid_h   83 to 85
+rd_l      98 to 110
 valid_l   107 to 109
 ========= =================================================
 
@@ -83,8 +83,10 @@ after the second, before the bottom plate opens. The two signal samples close at
 their step and track the column through the transfer pulse, because the sampling gate is slow
 with the column near 1 V at ss, -20 C and 1.71 V. Each tx pulse is 0.5 us long. The second tx pulse
 begins one tick after hdr is joined. ``az`` stays asserted through the sampling steps, is
-released one tick before each read and returns one tick after it. ``valid_h`` and ``valid_l``
-fall one tick before their read switch opens, so ``out`` is sampled 1.3 us after the pair is
+released one tick before each read and returns one tick after it. The second ``az`` lasts
+1.0 us, because after a clipped HG read ``out`` must slew back by up to 0.9 V before the LG
+read, and at ss and -20 C it slews at about 1.6 V/us. ``valid_h`` and ``valid_l``
+fall one tick before their read switch opens, so ``out`` is sampled 1.1 us after the pair is
 switched in and while the loop is still closed.
 
 Co-simulation drive
