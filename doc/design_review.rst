@@ -47,7 +47,8 @@ last column names the row or testbench that now covers it. Rows whose name start
    * - F5
      - A packet above 34 ke- at ss and -20 C: the HG read clips and the OTA rails.
      - Minor
-     - The HG range is 34 ke-, larger HG reads are clipped, and the OTA recovers in the next az.
+     - The HG range is 34 ke-, larger HG reads are clipped, and the OTA recovers in the next az,
+       which lasts 1.0 us so that it does at ss and -20 C with 2.3 pF on out.
      - The 400 ke- frame of the chain testbench, whose LG slope sets ``function_tt`` and
        ``function``.
    * - F6
@@ -116,13 +117,17 @@ last column names the row or testbench that now covers it. Rows whose name start
      - Moderate
      - The offset testbench prints the amplifier, held-sample and stack parts of each offset.
        The amplifier was the largest part, so its pair, folding sources and mirror are larger,
-       its tail current is doubled and 2.3 pF on out holds its bandwidth. A make target runs
-       300 samples outside CI.
+       its tail current is doubled and 2.3 pF on out holds its bandwidth. The HG sigma over
+       300 samples went from 2.73 mV (30 samples, former sizes) to 2.05 mV, of which the
+       column level through the stack is 1.8 mV. A make target runs the 300 samples outside CI.
      - ``cds_offset_hg`` and ``cds_offset_lg``, and the recorded 300-sample run.
    * - R7
      - A fresh clone ran CI in 1247 s on 8 cores before the drawn core existed.
      - Minor
-     - The two configurations run side by side, and frames are cut before corners.
+     - The two configurations run side by side, and frames are cut before corners. Not met
+       yet: a fresh clone took 2916 s with the crossing runs beside it, and the trim, which
+       reruns its 27 C pick at each of its five points with a discarded first frame, is about
+       half of the simulation time. It is listed in ``signoff/pending``.
      - CI wall time and the seconds of each testbench, recorded with each landing.
    * - D1
      - C_SN from charge steps on dg_pixel alone leaves out the photodiode's coupling and the

@@ -50,39 +50,56 @@ The pictures are made by `make layout-png`.
 
 | Row | Limit | Result (worst) | Where | Source |
 |---|---|---|---|---|
-| lg_full_scale | at least 500 ke- | 538.7 ke- | ff, 1.71 V | schematic |
-| lg_inl | at most 1 % FS | 0.037 % FS | tt | schematic |
-| hg_noise | at most 25 e- rms | 20.9 e- rms (estimate) | ff | schematic |
-| ratio_trimmed | at most 1 % | 0.29 % | ss, 27 C, 1.8 V | schematic |
-| ratio_held | at most 2 % | 0.91 % | ff, 85 C, 1.89 V | schematic |
-| cds_settling | at most 2 us | 0.35 us | ss, -20 C | schematic |
-| cds_offset_hg | sigma at most 3 mV | 1.97 mV | tt, 30 samples | schematic |
-| cds_offset_lg | sigma at most 3 mV | 1.96 mV | tt, 30 samples | schematic |
-| power | at most 0.25 mW | 0.053 mW | tt | schematic |
-| function_tt | 16 to 24 | 21.15 | tt | schematic |
-| function | 16 to 24 | 20.94 to 21.15 | every corner | schematic |
-| cds_stability | at least 60 deg | 71.2 deg | ss | schematic |
-| bias_startup | at most 10 us | 0.81 us | ss | schematic |
-| hold_droop (stretch) | at most 2 mV | 0.45 mV | ff, 85 C | schematic |
+| lg_full_scale | at least 500 ke- | 528 ke- | ff, 1.71 V | extracted core |
+| lg_inl | at most 1 % FS | 0.38 % FS | ff | extracted core |
+| hg_noise | at most 25 e- rms | 17.9 e- rms (estimate) | ff | extracted core |
+| ratio_trimmed | at most 1 % | 0.38 % | ff, 27 C, 1.8 V | extracted core |
+| ratio_held | at most 2 % | 1.60 % | ff, -20 C, 1.89 V | extracted core |
+| cds_settling | at most 2 us | 0.83 us | ss, -20 C | extracted core |
+| cds_offset_hg | sigma at most 3 mV | 2.31 mV | tt, 30 samples | extracted core |
+| cds_offset_lg | sigma at most 3 mV | 1.88 mV | tt, 30 samples | extracted core |
+| power | at most 0.25 mW | 0.063 mW | tt | extracted core |
+| function_tt | 16 to 24 | 19.48 | tt | extracted core |
+| function | 16 to 24 | 18.91 (worst) | ff | extracted core |
+| cds_stability | at least 60 deg | 65.8 deg | ss | extracted core |
+| bias_startup | at most 10 us | 2.38 us | ss | extracted core |
+| hold_droop (stretch) | at most 2 mV | 0.20 mV | ff, 85 C | extracted core |
 | model_hg_gain | at most 3 % | not built | | model |
 | dynamic_range (stretch) | at least 88 dB | not built | | model |
 | seq_bench, seq_reset | 0 | not built | | |
 | seq_route, seq_setup_slack, seq_hold_slack | 0, at least 0 ns | not built | | |
-| trim_plate_floor (own) | at least 0 V | 1.12 V | ff | schematic |
-| read_m_high (own) | at most 1.45 V | 0.93 V | ff | schematic |
-| read_m_low (own) | at least 0 V | 0.14 V | ff | schematic |
-| read_x_high (own) | at most 0.3 V over vdd | -0.04 V | ff | schematic |
-| pd_transfer (own) | at most 0.1 % | 0.005 % | tt | bench model |
+| sn_charge (own) | within 50 e- | 18.0 e- | ff | extracted core |
+| trim_plate_floor (own) | at least 0 V | 0.88 V | ss | extracted core |
+| read_m_high (own) | at most 1.45 V | 1.03 V | ss | extracted core |
+| read_m_low (own) | at least 0 V | 0.32 V | ss | extracted core |
+| read_x_high (own) | at most 0.3 V over vdd | -0.15 V | ss | extracted core |
+| sink_saturation (own) | at most 0.12 V | 0.115 V | ff | schematic |
+| sink_drain_margin (own) | at least 0 V | 0.091 V | ss | schematic |
+| pd_transfer (own) | at most 0.1 % | 0.005 % | every corner | bench model |
 | pd_stop (own) | 0.79 to 0.81 V | 0.800 V | every corner | bench model |
-| trim_step_min (own) | at least 0.5 % | 0.83 % | ff | schematic |
-| trim_step_max (own) | at most 1.5 % | 1.24 % | ss | schematic |
+| trim_step_min (own) | at least 0.5 % of 114 fF | 0.79 % | ff | extracted core |
+| trim_step_max (own) | at most 1.5 % of 114 fF | 1.28 % | ss | extracted core |
+| c_sn (own, drawn core) | 5.0 to 7.5 fF | 7.37 fF | ss | extracted |
+| core_trim_step_min, _max (own) | 0.5 to 1.5 % of code 16 | 0.88 to 1.19 % | ss, ff | extracted |
+| the same, 30 mismatch samples | 0.5 to 1.5 % of code 16 | 0.85 to 1.21 % | tt | extracted |
+| hold_m_hg, hold_m_lg (own) | at most 30 fF | 24.6, 25.6 fF | every corner | extracted |
+| hold_top_hr, _hs, _lr, _ls (own) | at most 10 fF | 7.9 to 9.2 fF | every corner | extracted |
 
-Every figure comes from one run of `signoff run signoff/dualgain.toml` (through
-`bash .ci/run` on a fresh clone, 791 s on 8 cores) on the schematic netlists with estimated
-wire loads, at the three corners of the locked limits. No layout is
-drawn yet, so nothing is from an extraction, and the model rows are not built. The run ended
-in SIGNOFF OPEN: every row that is not met is on `signoff/pending`. The noise figure is an
-estimate from .noise plus kT/C, because ngspice has no periodic noise analysis.
+The figures come from one `bash .ci/run` on a fresh clone with an empty HOME (8 cores,
+2916 s with the crossing runs beside it), which ran `signoff run` on both configurations:
+`signoff/dualgain.toml` ended in SIGNOFF OPEN, with every row not met on `signoff/pending`,
+and `signoff/dualgain_core.toml` ended in SIGNOFF PASS. "Extracted core" means the
+whole-channel testbenches with dg_pixel, dg_trim_caps and dg_sh_caps from their extracted
+layouts (capacitance only) and the other cells from their schematics. "Extracted" means the
+drawn cells alone, with DRC clean in KLayout and Magic and LVS matched. The noise figure is an
+estimate from .noise, kT/C and the shot noise of the charge moved on SN, because ngspice has
+no periodic noise analysis. The three planted circuit faults of the channel and the planted
+layout fault of the drawn core were all caught.
+
+Two records are kept outside CI: the crossing corners (`make crossings`, results in the
+crossing notes under `doc/`) and a 300-sample offset run (`make offset300` in the offset
+notes). The 300-sample run gave 2.05 mV (HG) and 1.58 mV (LG) of sigma on an earlier state of
+the channel.
 
 ![One frame at tt with a 20 ke- packet](doc/frame_tt.png)
 
