@@ -5,9 +5,6 @@ Parasitics of the drawn hold capacitors
 * of the parasitic capacitance to every other net. The other plates sit at 0.35 V.
 .param rdrive=100 rhold=10k
 
-* Give the floating dummy plates a DC path for the operating point; 1 Tohm is open at 1 MHz
-.options rshunt=1e12
-
 Vbias bias 0 {0.35}
 
 * Node m of the HG pair: hr_bot and hs_bot joined, their top plates driven alike

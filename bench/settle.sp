@@ -4,11 +4,6 @@ settle: CDS output settling of the largest HG and LG steps
 .include bench/pd_model.sp
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear
 
-* Give the floating dummy plates of the drawn hold capacitors a DC path. Without it the
-* operating point fails and the digital source never drives the controls. 1 Tohm moves a held
-* node by microvolts in a read.
-.options rshunt=1e12
-
 .param code=16
 
 * photodiode, one packet for each frame, collected before its first transfer

@@ -6,10 +6,6 @@ CDS loop stability
 * amplifier and switch as separate subcircuits
 .include $ROOT/cells/dg_cds.sp
 
-* Give the floating dummy plates of the drawn hold capacitors a DC path for the operating
-* point; 1 Tohm is open in the loop's band and 1 mV at most on the 1 Gohm holders
-.options rshunt=1e12
-
 * read phase with out held at one level
 * The read gates' resistance follows the levels of the stack, so the read loop is broken at
 * several output levels. Rhold and Rset (1 Gohm each, far below the loop's band) hold x at its

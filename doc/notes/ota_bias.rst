@@ -95,9 +95,9 @@ Results
 
 Every figure below comes from ``signoff sim`` of the named testbench from the project root,
 on the schematic of the amplifier with the sizes above. ``stab`` was run with
-``--schematic``, so ``dg_sh_caps`` is its schematic there, because the testbench does not
-converge to an operating point with the extracted capacitor array (singular matrix on the
-array's floating internal nets). The offset sigma comes from ``offset`` with
+``--schematic``, so ``dg_sh_caps`` is its schematic there, because at that time the extracted
+capacitor array had floating dummy plates and no operating point (its dummies are now tied to
+vss, and the whole sign-off runs ``stab`` on the extracted array). The offset sigma comes from ``offset`` with
 ``--samples 30`` on the extracted core, as X0 minus ``vref`` (``x0_offset_mv``).
 
 ======================================= ======= ======= ======= ========================
