@@ -1,6 +1,7 @@
 """Sequencer through the stock flow"""
 
 import json
+import math
 import os
 import re
 import shutil
@@ -16,6 +17,8 @@ PLATFORM = "sky130hd"
 DESIGN = "dg_seq"
 CORNERS = ("slow", "fast")
 DERATES = {"early": 0.95, "late": 1.05}
+UNTIMED_NS = 1.0e6
+STAGE = re.compile(r"^Running \S+, stage (\S+)")
 
 
 class FlowError(RuntimeError):
@@ -33,9 +36,16 @@ def run_flow(work):
     command = ["make", "-f", str(Path(flow_home, "Makefile")),
                f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=2",
                str(target)]
-    print("running the stock flow on " + PLATFORM + ", log in " + str(work / "flow.log"), flush=True)
+    print(f"running the stock flow on {PLATFORM}, log in {work / 'flow.log'}", flush=True)
     with open(work / "flow.log", "w") as log:
-        status = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen(command, cwd=work, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            log.write(line)
+            stage = STAGE.match(line)
+            if stage:
+                print(f"stage {stage.group(1)}", flush=True)
+        status = process.wait()
     if status != 0:
         raise FlowError(f"the flow exited with {status}, see {work / 'flow.log'}")
     return folders
@@ -64,9 +74,13 @@ def corner_slacks(folders):
         if not match:
             raise FlowError(f"{path.name} has an unparsed line: {line!r}")
         try:
-            slacks[match.group(1), match.group(2)] = float(match.group(3))
+            slack = float(match.group(3))
         except ValueError:
             raise FlowError(f"{path.name} has no number in {line!r}") from None
+        # The timer gives an infinite or huge slack where no path of that kind was timed.
+        if not math.isfinite(slack) or abs(slack) > UNTIMED_NS:
+            raise FlowError(f"{path.name} has no finite slack in {line!r}")
+        slacks[match.group(1), match.group(2)] = slack
     for check in ("setup", "hold"):
         for corner in CORNERS:
             if (check, corner) not in slacks:
