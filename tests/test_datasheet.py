@@ -162,3 +162,11 @@ def test_whole_datasheet_from_small_runs(tmp_path, capsys):
     assert "13.93" in noise and "not run" in noise
     assert (doc / "datasheet_lg.png").stat().st_size < 80 * 1024
     assert "noise at ss" in capsys.readouterr().err
+
+
+def test_rows_without_a_figure_are_named():
+    rows = [["lg_inl", "", "", "0.3767 % FS"], ["model_hg_gain", "", "", datasheet.NOT_RUN],
+            ["dynamic_range (stretch)", "", "", datasheet.NOT_RUN]]
+    sentence = datasheet.not_run_sentence(rows)
+    assert sentence == " The run holds no figure of ``model_hg_gain`` and ``dynamic_range``, so they are not run."
+    assert datasheet.not_run_sentence(rows[:1]) == ""
