@@ -9,6 +9,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/offset.mk
 include mk/seq.mk
+include mk/datasheet.mk
 
 .PHONY: all deps frame test pytest signoff pending clean
 
