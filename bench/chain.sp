@@ -1,12 +1,15 @@
 chain: whole channel at mid code, exposures of 0, 20 and 400 ke-
 
 .include bench/channel_tb.inc
-.include bench/pd_frames.inc
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear
 
 .param code=16 seq_start=1.3u seq_period=12u
-.param packet1=0 packet2=20000 packet3=400000 packet4=0 packet5=0
-.param packet6=0 packet7=0 packet8=0 packet9=0 packet10=0
+
+* Collect each packet early in its own frame, before the first transfer. Only the first
+* photodiode couples tx to SN, so the coupling is counted once.
+Xpd1 sn tx 0 pd_model packet=0 t_exp0=1.5u t_exp1=3.5u
+Xpd2 sn tx 0 pd_model packet=20000 t_exp0=13.5u t_exp1=15.5u ctx=1e-21
+Xpd3 sn tx 0 pd_model packet=400000 t_exp0=25.5u t_exp1=27.5u ctx=1e-21
 
 .control
 save v(out) v(az) v(valid_h) v(valid_l) v(sn) v(xdut.col)

@@ -215,11 +215,15 @@ as follows:
 #. Take two flat fields, of 5 ke- and 25 ke- in every pixel. For each gain, the slope is the
    difference of the two results divided by 20 ke-. The ratio is the HG slope over the LG
    slope.
-#. A code step moves the ratio by about 0.95 %, and a lower code gives a lower ratio. Pick
-   code = 16 + round((20 / ratio - 1) / 0.0095), limited to 0 to 31.
-#. Verify the picked code with one more flat-field pair. Where the ratio is still off 20 by
-   more than half the step seen between code 16 and the picked code, pick again with that
-   step and keep the code whose ratio is nearer 20.
+#. The LG gain falls as one over the LG capacitance while the HG gain stays, so the ratio at
+   any code is the ratio at code 16 times C_LG(code) / C_LG(16). Pick the code whose ratio,
+   scaled in this way, lies nearest 20. One code moves the ratio by about 1 %, and a lower
+   code gives a lower ratio.
+#. Verify the picked code with one more flat-field pair at 27 C and 1.8 V.
+
+The testbench takes C_LG at every code from a short simulation of the pixel and the trim bank
+at the run's corner, with a 1 V step on hdr that spans the LG swing of SN. At tt it predicted
+the ratio at codes 10 and 11 within 0.05 % of the flat-field pairs.
 
 After trim the ratio is within 1 % of 20 at 27 C and 1.8 V, and within 2 % across supply and
 temperature with the code held.

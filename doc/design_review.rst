@@ -54,8 +54,9 @@ last column names the row or testbench that now covers it. Rows whose name start
    * - F6
      - The whole sign-off on 8 cores overran 30 minutes with full trim searches.
      - Serious
-     - The trim procedure measures at code 16, picks and verifies the code, and holds it, in
-       at most six frames. Full scale comes from one overexposed frame and three check frames.
+     - The trim procedure measures at code 16, picks the code from the LG capacitance of every
+       code, and verifies it at 27 C or holds it at the run's supply and temperature, in two
+       runs of three frames. Full scale comes from one overexposed frame and three check frames.
      - CI wall time, recorded with each landing.
    * - T1
      - A floating inactive plate still loads hdr through its parasitic, so a plain binary bank

@@ -26,17 +26,27 @@ def measures(frames):
     return lines
 
 
+def photodiodes(packets):
+    """Return one photodiode for each packet, collecting early in its own frame.
+
+    Only the first couples tx to SN, so the coupling is counted once. A frame has no
+    photodiode beyond its packets, because an idle instance still costs time at every step."""
+    lines = []
+    for frame, packet in enumerate(packets):
+        start = START + frame * PERIOD + 0.2e-6
+        coupling = "" if frame == 0 else " ctx=1e-21"
+        lines.append(f"Xpd{frame + 1} sn tx 0 pd_model packet={packet} t_exp0={start:.4g}"
+                     f" t_exp1={start + 2e-6:.4g}{coupling}")
+    return lines
+
+
 def deck(header, netlist, packets, code, extra=(), title="dualgain frames"):
     """Return a deck that runs one frame for each packet at one trim code."""
     frames = len(packets)
     lines = [f"* {title}", header, f".include {netlist}",
              spice.inline(spice.ROOT / "bench/channel_tb.inc"), OPTIONS,
              f".param code={code} seq_start={START} seq_period={PERIOD}"]
-    lines.append(spice.inline(spice.ROOT / "bench/pd_frames.inc"))
-    for frame, packet in enumerate(packets, 1):
-        lines.append(f".param packet{frame}={packet}")
-    for frame in range(len(packets) + 1, 11):
-        lines.append(f".param packet{frame}=0")
+    lines += photodiodes(packets)
     lines += [".control", "set noaskquit", f"tran 2n {stop_time(frames):.4g}"]
     lines += measures(frames)
     lines += list(extra)

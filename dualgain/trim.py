@@ -8,28 +8,41 @@ from . import fit, frame, spice
 TARGET = 20.0
 MID_CODE = 16
 CODES = 32
-STEP = 0.0095
 FIELDS = (5000, 25000)
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 
 
-def pick(ratio, step=STEP, target=TARGET, code=MID_CODE):
-    """Return the code that brings a ratio measured at a code nearest the target."""
-    if ratio <= 0:
+def predict(ratio_mid, capacitance):
+    """Return the ratio expected at every code from the ratio at mid code.
+
+    The LG gain falls as 1/C_LG while the HG gain stays, so the ratio scales with the LG
+    capacitance of each code."""
+    if ratio_mid <= 0:
         raise fit.FitError("the measured ratio is not positive")
-    if step <= 0:
-        raise fit.FitError("the ratio step of one code is not positive")
-    code = code + round((target / ratio - 1.0) / step)
-    return min(max(code, 0), CODES - 1)
+    if len(capacitance) != CODES:
+        raise fit.FitError(f"{len(capacitance)} LG capacitances, not {CODES}")
+    if min(capacitance) <= 0:
+        raise fit.FitError("an LG capacitance is not positive")
+    if any(high <= low for low, high in zip(capacitance, capacitance[1:])):
+        raise fit.FitError("the LG capacitance does not rise with the code")
+    return [ratio_mid * value / capacitance[MID_CODE] for value in capacitance]
 
 
-def measured_step(ratio_mid, ratio_code, code):
-    """Return the ratio change of one code, as a share, seen between mid code and a picked code."""
-    if code == MID_CODE or ratio_mid <= 0:
-        return None
-    step = (ratio_code / ratio_mid - 1.0) / (code - MID_CODE)
-    return step if step > 0 else None
+def pick(ratio_mid, capacitance, target=TARGET):
+    """Return the code whose expected ratio lies nearest the target."""
+    expected = predict(ratio_mid, capacitance)
+    return min(range(CODES), key=lambda code: abs(expected[code] - target))
+
+
+def lg_capacitance(header, netlist, folder):
+    """Return the LG capacitance of the pixel, in fF, at every code."""
+    deck = "\n".join(["* LG capacitance at every trim code", header, f".include {netlist}",
+                      spice.inline(spice.ROOT / "bench/lg_capacitance.inc"), ".end"])
+    log = spice.run(deck, folder, "trim_capacitance")
+    names = [f"c_lg_{code}" for code in range(CODES)]
+    value = spice.values(log, names)
+    return [value[name] for name in names]
 
 
 def measure(header, netlist, code, folder, name):
@@ -54,38 +67,31 @@ def main():
         netlist = env["SIGNOFF_NETLIST"]
         trim_header = spice.corner_header(env["SIGNOFF_HEADER"], TRIM_VDD, TRIM_TEMP)
 
-        # measure at mid code and pick
+        # measure at mid code and pick from the LG capacitance of each code
         ratio_mid = measure(trim_header, netlist, MID_CODE, folder, "trim_mid")
-        code = pick(ratio_mid)
-        print(f"ratio at code {MID_CODE}: {ratio_mid:.4f}, code picked: {code}", flush=True)
+        capacitance = lg_capacitance(trim_header, netlist, folder)
+        code = pick(ratio_mid, capacitance)
+        expected = predict(ratio_mid, capacitance)[code]
+        print(f"ratio at code {MID_CODE}: {ratio_mid:.4f}, code picked: {code}, "
+              f"expected {expected:.4f}", flush=True)
 
-        # verify the code at 27 C
-        ratio_code = measure(trim_header, netlist, code, folder, "trim_verify")
-        print(f"ratio at code {code}, 27 C and 1.8 V: {ratio_code:.4f}", flush=True)
-
-        # pick once more with the step just seen, where the first pick missed by half a step
-        step = measured_step(ratio_mid, ratio_code, code)
-        if step is not None and fit.ratio_error_pct(ratio_code) > 50.0 * step:
-            better = pick(ratio_code, step, code=code)
-            if better != code:
-                ratio_better = measure(trim_header, netlist, better, folder, "trim_repick")
-                print(f"ratio at code {better}, 27 C and 1.8 V: {ratio_better:.4f}", flush=True)
-                if fit.ratio_error_pct(ratio_better) < fit.ratio_error_pct(ratio_code):
-                    code, ratio_code = better, ratio_better
-
-        # hold the code at the run's supply and temperature
+        # Verify the code at 27 C and 1.8 V, or hold it at the run's supply and temperature.
+        # The pick does not depend on the verification, so a run away from 27 C and 1.8 V
+        # leaves it to the run at 27 C and 1.8 V of the same corner, which makes the same pick.
         if abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6:
-            ratio_run = ratio_code
+            ratio_run = measure(trim_header, netlist, code, folder, "trim_verify")
         else:
             run_header = spice.corner_header(env["SIGNOFF_HEADER"], vdd, temp)
             ratio_run = measure(run_header, netlist, code, folder, "trim_held")
-            print(f"ratio at code {code}, {temp:g} C and {vdd:g} V: {ratio_run:.4f}", flush=True)
+        print(f"ratio at code {code}, {temp:g} C and {vdd:g} V: {ratio_run:.4f}", flush=True)
     except (spice.SimulationError, fit.FitError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
 
     print(f"ratio_mid = {ratio_mid:.5f}")
+    print(f"c_lg_mid_ff = {capacitance[MID_CODE]:.3f}")
     print(f"code = {code}")
+    print(f"ratio_expected = {expected:.5f}")
     print(f"ratio = {ratio_run:.5f}")
     print(f"ratio_err_pct = {fit.ratio_error_pct(ratio_run):.4f}")
     return 0

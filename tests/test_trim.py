@@ -7,34 +7,55 @@ from pathlib import Path
 
 import pytest
 
-from dualgain import fit, trim
+from dualgain import fit, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
+CASES = ROOT / "tests" / "cases"
+
+
+def capacitance_tt():
+    log = (CASES / "lg_capacitance_tt.log").read_text()
+    names = [f"c_lg_{code}" for code in range(trim.CODES)]
+    value = spice.values(log, names)
+    return [value[name] for name in names]
+
+
 def test_pick_keeps_mid_code_on_target():
-    assert trim.pick(20.0) == 16
+    assert trim.pick(20.0, capacitance_tt()) == 16
 
 
 def test_pick_moves_the_right_way():
     # a high ratio needs less HDR capacitance, so a lower code
-    assert trim.pick(21.0) == 16 + round((20.0 / 21.0 - 1.0) / trim.STEP)
-    assert trim.pick(21.0) < 16
-    assert trim.pick(19.0) > 16
-    assert trim.pick(19.0) == 16 + round((20.0 / 19.0 - 1.0) / trim.STEP)
+    assert trim.pick(21.0, capacitance_tt()) < 16
+    assert trim.pick(19.0, capacitance_tt()) > 16
 
 
-def test_pick_is_one_step_per_percent():
-    assert trim.pick(20.0 / (1 + trim.STEP)) == 17
-    assert trim.pick(20.0 / (1 - trim.STEP)) == 15
-    assert trim.pick(20.0 / (1 + 2 * trim.STEP)) == 18
+def test_pick_at_typical():
+    # tt seen here: 21.155 at code 16, then 19.864 at code 10 and 20.074 at code 11
+    capacitance = capacitance_tt()
+    expected = trim.predict(21.1547, capacitance)
+    assert expected[10] == pytest.approx(19.864, rel=1e-3)
+    assert expected[11] == pytest.approx(20.074, rel=1e-3)
+    assert trim.pick(21.1547, capacitance) == 11
 
 
 def test_pick_clips_at_the_ends():
-    assert trim.pick(10.0) == 31
-    assert trim.pick(40.0) == 0
+    assert trim.pick(10.0, capacitance_tt()) == 31
+    assert trim.pick(40.0, capacitance_tt()) == 0
+
+
+def test_pick_refuses_bad_inputs():
+    capacitance = capacitance_tt()
     with pytest.raises(fit.FitError):
-        trim.pick(0.0)
+        trim.pick(0.0, capacitance)
+    with pytest.raises(fit.FitError):
+        trim.pick(20.0, capacitance[:31])
+    swapped = list(capacitance)
+    swapped[3], swapped[4] = swapped[4], swapped[3]
+    with pytest.raises(fit.FitError):
+        trim.pick(20.0, swapped)
 
 
 def test_main_outside_signoff_fails_clearly():
@@ -44,23 +65,3 @@ def test_main_outside_signoff_fails_clearly():
     assert proc.returncode != 0
     assert "not run by signoff" in proc.stderr
     assert "ratio_err_pct" not in proc.stdout
-
-
-def test_measured_step_from_two_codes():
-    # slow corner seen here: 20.683 at code 16 and 20.167 at code 13
-    step = trim.measured_step(20.683, 20.167, 13)
-    assert step == pytest.approx((20.167 / 20.683 - 1.0) / -3.0)
-    assert 0.008 < step < 0.009
-    assert trim.pick(20.167, step, code=13) == 12
-
-
-def test_measured_step_refuses_what_it_cannot_see():
-    assert trim.measured_step(20.5, 20.1, 16) is None
-    # a ratio that moved against the code gives no step
-    assert trim.measured_step(20.5, 20.9, 13) is None
-
-
-def test_pick_from_another_code():
-    assert trim.pick(19.0, 0.01, code=10) == 10 + round((20.0 / 19.0 - 1.0) / 0.01)
-    with pytest.raises(fit.FitError):
-        trim.pick(20.0, 0.0)
