@@ -3,7 +3,7 @@ chain: whole channel at mid code, exposures of 0, 20 and 400 ke-
 .include bench/channel_tb.inc
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear
 
-.param code=16 seq_start=1.3u seq_period=12u
+.param seq_clocks=370 code=16 seq_start=1.3u seq_period=12u
 
 * Collect each packet early in its own frame, before the first transfer. Only the first
 * photodiode couples tx to SN, so the coupling is counted once.

@@ -4,7 +4,7 @@ droop: held differences over 100 us after a read
 .include bench/pd_frame.inc
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear
 
-.param code=16 seq_start=1.3u seq_period=120u
+.param seq_clocks=140 code=16 seq_start=1.3u seq_period=120u
 .param packet1=20000
 
 .control

@@ -4,7 +4,7 @@ frame: one whole-channel frame at mid code with a 20 ke- packet
 .include bench/pd_frame.inc
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear
 
-.param code=16 seq_start=1.3u seq_period=12u
+.param seq_clocks=130 code=16 seq_start=1.3u seq_period=12u
 .param packet1=20000
 
 .control

@@ -27,6 +27,13 @@ Rhdr hdrdrv hdr 100
 Vjoin hdr_on 0 {vdd}
 
 Vdd vdd 0 {vdd}
+
+* Count the charge that hdr draws on a 1 pF integrator. Integrating the current afterwards
+* over the stored time points misses up to 4 % of it at the corners of the step. The 1 Gohm
+* keeps the leakage's DC level small and decays by 0.02 % over one step.
+Fcount 0 counted Vhdr 1
+Ccount counted 0 1p
+Rcount counted 0 1G
 Xpixel sn hdr col rst hdr_on vdd 0 dg_pixel
 Xcaps hdr plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 0 dg_trim_caps
 Xtrim plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 t0 t1 t2 t3 t4 rst vdd 0
@@ -45,7 +52,7 @@ Xpd sn 0 0 pd_model packet=0
 
 .control
 set noaskquit
-save i(vhdr)
+save v(counted)
 tran 1n 12.8u 0 5n
 
 * Take each code's capacitance from the charge drawn by the 1 V step
@@ -54,7 +61,9 @@ let code = 0
 while code < 32
   let t_from = code*slot + 190n
   let t_to = code*slot + 350n
-  meas tran charge integ i(vhdr) from=$&t_from to=$&t_to > /dev/null
+  meas tran counted_from find v(counted) at=$&t_from > /dev/null
+  meas tran counted_to find v(counted) at=$&t_to > /dev/null
+  let charge = (counted_to - counted_from)*1p
   let cfemto = 1e15*charge
   echo "c_lg_$&code = $&cfemto"
   let code = code + 1

@@ -4,7 +4,7 @@ offset: dark frame, CDS outputs against the outside vref
 .include bench/pd_frame.inc
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear
 
-.param code=16 seq_start=1.3u seq_period=12u
+.param seq_clocks=130 code=16 seq_start=1.3u seq_period=12u
 .param packet1=0
 
 .control

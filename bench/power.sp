@@ -4,7 +4,7 @@ power: supply current averaged over one whole frame
 .include bench/pd_frame.inc
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear
 
-.param code=16 seq_start=1.3u seq_period=12u
+.param seq_clocks=135 code=16 seq_start=1.3u seq_period=12u
 .param packet1=20000
 
 .control

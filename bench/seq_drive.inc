@@ -1,7 +1,9 @@
 * Sequencer drive through d_cosim
 
 * clock and reset
-Vseq_clk seq_clk 0 PULSE(0 {vdd} 50n 2n 2n 48n 100n)
+* The testbench sets seq_clocks, the number of clock cycles. A long hold after the last frame
+* then runs without clock edges, which the logic does not need once it is idle.
+Vseq_clk seq_clk 0 PULSE(0 {vdd} 50n 2n 2n 48n 100n {seq_clocks})
 Vseq_reset seq_reset_n 0 PWL(0 0 100n 0 102n {vdd})
 
 * start pulses

@@ -2,7 +2,7 @@ Sequencer drive demonstration
 
 * supply and sequencer
 Vdd vdd 0 {vdd}
-.param seq_start=0.3u seq_period=5u
+.param seq_clocks=125 seq_start=0.3u seq_period=5u
 .include bench/seq_drive.inc
 
 * switch driver loads of about 5 fF

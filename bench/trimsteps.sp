@@ -22,6 +22,13 @@ Vhdr hdrdrv 0 PULSE({vdd} {vdd-1} 200n 20n 20n 140n {slot})
 Rhdr hdrdrv hdr 100
 
 Vdd vdd 0 {vdd}
+
+* Count the charge that hdr draws on a 1 pF integrator. Integrating the current afterwards
+* over the stored time points misses up to 4 % of it at the corners of the step. The 1 Gohm
+* keeps the leakage's DC level small and decays by 0.02 % over one step.
+Fcount 0 counted Vhdr 1
+Ccount counted 0 1p
+Rcount counted 0 1G
 Xcaps hdr plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 0 dg_trim_caps
 Xdut plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 t0 t1 t2 t3 t4 rst vdd 0
 + dg_trim
@@ -39,7 +46,7 @@ Cwt3 twin3 0 {cwire}
 Cwt4 twin4 0 {cwire}
 
 .control
-save i(vhdr) v(plate0) v(plate1) v(plate2) v(plate3) v(plate4)
+save v(counted) v(plate0) v(plate1) v(plate2) v(plate3) v(plate4)
 + v(twin0) v(twin1) v(twin2) v(twin3) v(twin4)
 tran 1n 12.8u 0 5n
 
@@ -51,7 +58,9 @@ let code = 0
 while code < 32
   let t_from = code*slot + 190n
   let t_to = code*slot + 350n
-  meas tran charge integ i(vhdr) from=$&t_from to=$&t_to > /dev/null
+  meas tran counted_from find v(counted) at=$&t_from > /dev/null
+  meas tran counted_to find v(counted) at=$&t_to > /dev/null
+  let charge = (counted_to - counted_from)*1p
   let ctrim[code] = charge/1
   let cfemto = 1e15*charge
   let bit = 0

@@ -47,18 +47,20 @@ cds_stability        stab       >= 60 deg                  60.9        72.6     
 bias_startup         startup    <= 10 us                   1.94        2.71        2.53        2.07       
 ratio_held           trim       <= 2 %                     0.31        0.1         0.424       0.18       
 ratio_trimmed        trim       <= 1 %                     0.31        0.1         0.424       0.18       
-trim_step_max        trimsteps  <= 1.5 %                   1.05        1.26        1.92 (miss) 1.01       
-trim_step_min        trimsteps  >= 0.5 %                   0.755       0.985       0.407 (miss) 0.758      
+trim_step_max        trimsteps  <= 1.5 %                   0.994       1.22        1.22        0.994      
+trim_step_min        trimsteps  >= 0.5 %                   0.793       1.03        1.03        0.795      
 ==================== ========== ========================== =========== =========== =========== ===========
 
-Every row holds at every crossing except the trim steps of the ``trimsteps`` testbench at
-tt with high MIM, where the step from code 5 to 6 is 1.92 % of 114 fF and the step from
-code 6 to 7 is 0.41 %. Bit 0 adds about 0.5 fF there instead of 1.27 fF, while the same
-testbench gives 0.98 to 1.26 % at ff with high MIM and the extracted bank alone
-(``core_trim`` in the drawn-core configuration) holds every step within 0.88 to 1.19 % of
-the code-16 capacitance at tt, ss and ff. The cause was not found in the time of this run, so
-the case stays on ``signoff/pending`` with its value. The trim itself picked codes 9 to 13 at
-the crossings and met 20 within 0.42 %, so the channel's ratio is not affected at these
-four points.
+Every row held at every crossing in that run except the trim steps of the ``trimsteps``
+testbench at tt with high MIM, where the step from code 5 to 6 read 1.92 % of 114 fF and the
+step from code 6 to 7 read 0.41 %. The cause was the testbench, not the bank: it integrated
+the current of its hdr source over the stored time points, which missed up to 4 % of the
+charge at the corners of each step, by an amount that changed from code to code. The
+testbench now counts the charge on a 1 pF integrator. Rerun at the four crossings
+(``signoff sim crossings/dualgain_crossings.toml trimsteps``), every step lies within 0.79 to
+1.22 % of 114 fF (0.79 to 0.99 % at ss_mimlow, 1.03 to 1.22 % at ff_mimhigh and tt_mimhigh,
+0.79 to 0.99 % at tt_mimlow), in line with the AC row ``core_trim`` of the drawn-core
+configuration. The trim itself picked codes 9 to 13 at the crossings and met 20 within
+0.42 %.
 
 The ss_mimlow stability margin, 60.9 deg, is the lowest of all corners and crossings.

@@ -215,15 +215,19 @@ as follows:
 #. Take two flat fields, of 5 ke- and 25 ke- in every pixel. For each gain, the slope is the
    difference of the two results divided by 20 ke-. The ratio is the HG slope over the LG
    slope.
-#. The LG gain falls as one over the LG capacitance while the HG gain stays, so the ratio at
-   any code is the ratio at code 16 times C_LG(code) / C_LG(16). Pick the code whose ratio,
-   scaled in this way, lies nearest 20. One code moves the ratio by about 1 %, and a lower
-   code gives a lower ratio.
+#. The LG gain falls as one over the LG capacitance while the HG gain stays, so to first
+   order the ratio at any code is the ratio at code 16 times C_LG(code) / C_LG(16). Pick the
+   code whose ratio, scaled in this way, lies nearest 20. One code moves the ratio by about
+   1 %, and a lower code gives a lower ratio.
 #. Verify the picked code with one more flat-field pair at 27 C and 1.8 V.
+#. Fit the inverse ratio as a / C_LG + b through the two measured ratios and keep the code
+   whose fitted ratio lies nearest 20. Where it differs from the first pick, measure it once
+   more.
 
-The testbench takes C_LG at every code from a short simulation of the pixel and the trim bank
-at the run's corner, with a 1 V step on hdr that spans the LG swing of SN. At tt it predicted
-the ratio at codes 10 and 11 within 0.05 % of the flat-field pairs.
+The table of C_LG at every code comes from the design. The testbench takes it from a short
+simulation of the pixel and the trim bank at the run's corner, with a 1 V step on hdr that
+spans the LG swing of SN. At tt the fit through codes 16 and 10 predicted the ratio at code
+11 within 0.002 % of its flat-field pair.
 
 After trim the ratio is within 1 % of 20 at 27 C and 1.8 V, and within 2 % across supply and
 temperature with the code held.

@@ -55,8 +55,9 @@ last column names the row or testbench that now covers it. Rows whose name start
      - The whole sign-off on 8 cores overran 30 minutes with full trim searches.
      - Serious
      - The trim procedure measures at code 16, picks the code from the LG capacitance of every
-       code, and verifies it at 27 C or holds it at the run's supply and temperature, in two
-       runs of three frames. Full scale comes from one overexposed frame and three check frames.
+       code, verifies it and keeps the code that a fit through both ratios puts nearest 20,
+       in two or three runs of three frames. Full scale comes from one overexposed frame and
+       three check frames.
      - CI wall time, recorded with each landing.
    * - T1
      - A floating inactive plate still loads hdr through its parasitic, so a plain binary bank
@@ -142,15 +143,18 @@ last column names the row or testbench that now covers it. Rows whose name start
      - Three analog configurations run one after another would take CI past 30 minutes.
      - Serious
      - One analog configuration holds the three drawn cells with one row group each, and it
-       runs beside the models configuration.
-     - CI wall time and the seconds of each testbench, recorded with each landing.
+       runs beside the models configuration. Each frame carries only the photodiodes that it
+       uses, the trim picks from the LG capacitance of every code, and the hold testbench
+       stops the sequencer clock once the frame is over.
+     - CI wall time, and the seconds of each testbench that ``.ci/run`` prints at its end
+       (``dualgain/timing.py``).
    * - D3
      - A reset test that counts unknown outputs after the first clock passes an output with no
        reset branch.
      - Moderate
      - The reset test asserts reset_n with the clock stopped and counts twice.
-     - ``seq_reset``, which comes with the sequencer's testbench and is listed in
-       ``signoff/pending``.
+     - ``seq_reset`` (``bench/seq_reset_tb.sv``), and the planted logic fault
+       ``valid_l_without_reset``, which leaves valid_l out of the reset branch and is caught.
    * - D4
      - The trim LSB cannot stay within 10 % of 1.14 fF at the MIM corners.
      - Moderate

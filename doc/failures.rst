@@ -212,3 +212,28 @@ starts, and the amplifier, with 2.3 pF on out, slews back at about 1.6 V/us at s
 an X0 62 mV low (scratch three-frame deck at ss, 36, 108 and 180 ke- at code 0). The second
 az now lasts 1.0 us and each read 1.2 us, within the same 5 us read step, and the same deck
 gives X0 at 1.1999 V before each LG read and LG outputs of 17, 108 and 200 mV.
+
+Charge of the trim steps from stored time points
+------------------------------------------------
+
+The crossing run at tt with high MIM showed a trim step of 1.92 % of 114 fF next to one of
+0.41 %, while the AC testbench of the drawn bank held every step within 0.88 to 1.19 % of
+code 16. The trim-step testbench integrated the hdr source's current over the stored time
+points after the run, and the rectangular current of each 20 ns edge has its corners
+between points, so up to 4 % of the charge was lost, by an amount that changed from code to
+code (74.9 fF at code 0 against 78.2 fF with a 0.5 ns step limit). The testbench now counts
+the charge on a 1 pF integrator with a 1 Gohm leak, which gives 78.2 fF with the original
+step limit, and every step at the four crossings and three corners lies within 0.79 to
+1.22 % (``trimsteps``).
+
+Trim pick from the LG capacitance alone
+---------------------------------------
+
+A trim that picked its code from the ratio at code 16 scaled by C_LG(code) / C_LG(16) chose
+code 10 at tt, 0.68 % off 20, where code 11 gives 0.37 %. The measured ratio moves about 8 %
+more per code than C_LG predicts (19.864 at code 10 and 20.074 at code 11 against 19.959 and
+20.154 predicted from 21.155 at code 16), because a part of the LG output does not scale
+with C_LG. The trim now verifies the first pick and fits the inverse ratio as a / C_LG + b
+through both ratios, which predicted the ratio at code 11 within 0.002 %, and keeps the code
+nearest 20 (``trim`` at tt).
+

@@ -1,16 +1,24 @@
 """Whole-channel frames for command testbenches"""
 
+import math
+
 from . import spice
 
 START = 1.3e-6
 PERIOD = 12e-6
 FRAME = 11.6e-6
 PD_UNIT = 1e5
+CLOCK_PERIOD = 100e-9
 OPTIONS = ".options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear"
 
 
 def stop_time(frames):
     return START + (frames - 1) * PERIOD + FRAME
+
+
+def clocks(frames):
+    """Return the sequencer clock cycles that cover the run."""
+    return math.ceil(stop_time(frames) / CLOCK_PERIOD) + 1
 
 
 def measures(frames):
@@ -45,7 +53,7 @@ def deck(header, netlist, packets, code, extra=(), title="dualgain frames"):
     frames = len(packets)
     lines = [f"* {title}", header, f".include {netlist}",
              spice.inline(spice.ROOT / "bench/channel_tb.inc"), OPTIONS,
-             f".param code={code} seq_start={START} seq_period={PERIOD}"]
+             f".param seq_clocks={clocks(frames)} code={code} seq_start={START} seq_period={PERIOD}"]
     lines += photodiodes(packets)
     lines += [".control", "set noaskquit", f"tran 2n {stop_time(frames):.4g}"]
     lines += measures(frames)
