@@ -8,6 +8,7 @@ include mk/gmid.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/offset.mk
+include mk/model.mk
 
 .PHONY: all deps frame test pytest signoff pending clean
 
