@@ -16,7 +16,6 @@ BOLTZMANN = 1.380649e-23
 CODE = 16
 CODES = 32
 PACKETS = (0, 0, 10000)
-HIGH_STEP = 0.25
 LOW_STEP = 0.5
 CYCLE_START = 0.2e-6
 CYCLE = 7.5e-6
@@ -84,10 +83,11 @@ def follower_fit(rows, low, high):
             "follower_gain": float(gain), "follower_curvature": float(curvature)}, residual
 
 
-def cycle_levels(low, high):
-    """Return the SN level of each sample in the two cycles: no signal, then a step on each pair."""
+def cycle_levels(low, high, high_step, low_step):
+    """Return the SN level of each sample in three cycles: no signal, an HG step, an LG step."""
     return [{"lr": low, "hr": high, "hs": high, "ls": low},
-            {"lr": low, "hr": high, "hs": high - HIGH_STEP, "ls": low - LOW_STEP}]
+            {"lr": low, "hr": high, "hs": high - high_step, "ls": low},
+            {"lr": low, "hr": high, "hs": high, "ls": low - low_step}]
 
 
 def pwl(points):
@@ -141,16 +141,18 @@ def cds_measures(cycles):
     return lines
 
 
-def cds_terms(x0, out, reset, signal):
-    """Return the gain and offset of Vout = X0 - g (V_R - V_S) + e from two cycles."""
-    if len(x0) != 2 or len(out) != 2 or len(reset) != 2 or len(signal) != 2:
-        raise fit.FitError("the subtraction needs exactly two cycles")
-    difference = [r - s for r, s in zip(reset, signal)]
-    if abs(difference[1] - difference[0]) < 1e-3:
-        raise fit.FitError("the two cycles give the same column difference")
-    gain = -((out[1] - x0[1]) - (out[0] - x0[0])) / (difference[1] - difference[0])
-    offset = out[0] - x0[0] + gain * difference[0]
-    return gain, offset
+def cds_terms(x0, out, own, other):
+    """Return gain, cross share and offset of Vout = X0 - g d_own + c d_other + e over three cycles.
+
+    own and other are the column differences (reset minus signal) of the pair that is read and
+    of the other pair in each cycle."""
+    if not len(x0) == len(out) == len(own) == len(other) == 3:
+        raise fit.FitError("the subtraction needs exactly three cycles")
+    matrix = numpy.array([[1.0, -mine, theirs] for mine, theirs in zip(own, other)])
+    if abs(numpy.linalg.det(matrix)) < 1e-6:
+        raise fit.FitError("the cycles do not separate the gain, the cross share and the offset")
+    offset, gain, cross = numpy.linalg.solve(matrix, numpy.array(out) - numpy.array(x0))
+    return float(gain), float(cross), float(offset)
 
 
 def pd_parameters(path=spice.ROOT / "bench/pd_model.sp"):
@@ -220,14 +222,14 @@ def compile_model(folder, parameter_folder, add_noise=0, seed=1):
 
 def run_model(binary, packets, folder, name):
     """Run the model over frames of (code, charge) and return its records."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     packet_path = folder / f"{name}_packets.txt"
     record_path = folder / f"{name}_records.txt"
     packet_path.write_text("".join(f"{code} {charge:.1f}\n" for code, charge in packets))
     if record_path.exists():
         record_path.unlink()
     print(f"running model {name}, {len(packets)} frames", flush=True)
-    proc = subprocess.run(["vvp", "-n", str(binary), f"+packets={packet_path}",
+    proc = subprocess.run(["vvp", "-n", str(Path(binary).resolve()), f"+packets={packet_path}",
                            f"+records={record_path}"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or re.search(r"error|fatal|warning", proc.stdout + proc.stderr, re.I):
@@ -316,22 +318,26 @@ def block_deck(header, netlist, bench, lines=()):
                       spice.inline(spice.ROOT / bench), *lines, ".end"])
 
 
-def subtraction(header, netlist, low, high, vdd, folder):
-    """Return the gain and offset of each read pair and X0, from the sampling and subtraction deck."""
-    levels = cycle_levels(low, high)
+def subtraction(header, netlist, low, high, steps, vdd, folder):
+    """Return the gains, cross shares and offsets of both read pairs and X0."""
+    levels = cycle_levels(low, high, *steps)
+    cycles = range(1, len(levels) + 1)
     control = [".control", "set noaskquit", "save v(xdut.col) v(out)",
                f"tran {STEP} {CYCLE_START + len(levels) * CYCLE:.6g}", *cds_measures(len(levels)), ".endc"]
     log = spice.run(block_deck(header, netlist, "bench/model_cds.sp", cds_stimulus(levels, vdd) + control),
                     folder, "model_cds")
-    names = [f"{kind}{number}" for number in (1, 2)
+    names = [f"{kind}{number}" for number in cycles
              for kind in ("col_lr", "col_hr", "col_hs", "col_ls", "x0h", "x0l", "outh", "outl")]
     value = spice.values(log, names)
-    pick = lambda kind: [value[f"{kind}1"], value[f"{kind}2"]]
-    gain_high, offset_high = cds_terms(pick("x0h"), pick("outh"), pick("col_hr"), pick("col_hs"))
-    gain_low, offset_low = cds_terms(pick("x0l"), pick("outl"), pick("col_lr"), pick("col_ls"))
+    pick = lambda kind: [value[f"{kind}{number}"] for number in cycles]
+    high_difference = [r - s for r, s in zip(pick("col_hr"), pick("col_hs"))]
+    low_difference = [r - s for r, s in zip(pick("col_lr"), pick("col_ls"))]
+    gain_high, cross_high, offset_high = cds_terms(pick("x0h"), pick("outh"), high_difference, low_difference)
+    gain_low, cross_low, offset_low = cds_terms(pick("x0l"), pick("outl"), low_difference, high_difference)
     zero = value["x0h1"]
     return {"output_zero": zero, "cds_gain_high": gain_high, "cds_gain_low": gain_low,
-            "cds_offset_high": offset_high, "cds_offset_low": offset_low + value["x0l1"] - zero}
+            "cds_offset_high": offset_high, "cds_offset_low": offset_low + value["x0l1"] - zero,
+            "cds_cross_high": cross_high, "cds_cross_low": cross_low}
 
 
 def main():
@@ -371,10 +377,12 @@ def main():
               f"{residual * 1e3:.2f} mV; out from {clip['out_min_v']:.3f} to {clip['out_max_v']:.3f} V",
               flush=True)
 
-        # sampling and subtraction
-        cds = subtraction(header, netlist, node["sn_low_v"], node["sn_high_v"], vdd, folder)
+        # sampling and subtraction, an HG step of the larger packet and a large LG step
+        steps = (PACKETS[-1] * ELECTRON / node["c_sn"], LOW_STEP)
+        cds = subtraction(header, netlist, node["sn_low_v"], node["sn_high_v"], steps, vdd, folder)
         print(f"X0 {cds['output_zero']:.4f} V, gains {cds['cds_gain_high']:.4f} HG and "
-              f"{cds['cds_gain_low']:.4f} LG, offsets {cds['cds_offset_high'] * 1e3:.2f} and "
+              f"{cds['cds_gain_low']:.4f} LG, cross shares {cds['cds_cross_high'] * 100:.3f} and "
+              f"{cds['cds_cross_low'] * 100:.3f} %, offsets {cds['cds_offset_high'] * 1e3:.2f} and "
               f"{cds['cds_offset_low'] * 1e3:.2f} mV", flush=True)
 
         # transistors, a warm-up dark frame and then the two packets of the HG slope

@@ -4,39 +4,41 @@
 
 module dg_channel #(
     // storage node and HDR capacitor
-    parameter real sn_capacitance        = 6.4e-15,
-    parameter real hdr_capacitance_code0 = 96.0e-15,
-    parameter real trim_capacitance_bit0 = 1.14e-15,
-    parameter real trim_capacitance_bit1 = 2.28e-15,
-    parameter real trim_capacitance_bit2 = 4.56e-15,
-    parameter real trim_capacitance_bit3 = 9.12e-15,
-    parameter real trim_capacitance_bit4 = 18.24e-15,
+    parameter real sn_capacitance        = 6.43e-15,
+    parameter real hdr_capacitance_code0 = 97.9e-15,
+    parameter real trim_capacitance_bit0 = 1.10e-15,
+    parameter real trim_capacitance_bit1 = 2.29e-15,
+    parameter real trim_capacitance_bit2 = 4.61e-15,
+    parameter real trim_capacitance_bit3 = 9.15e-15,
+    parameter real trim_capacitance_bit4 = 18.34e-15,
 
     // levels of SN
-    parameter real reset_level      = 1.72,
-    parameter real hdr_release_step = 0.12,
+    parameter real reset_level      = 1.822,
+    parameter real hdr_release_step = 0.085,
     parameter real stop_level       = 0.8,
     parameter real tx_capacitance   = 0.3e-15,
     parameter real tx_swing         = 1.8,
 
     // follower, col = follower_level + follower_gain (sn - follower_center) + follower_curvature (sn - follower_center)^2
-    parameter real follower_center    = 1.2,
-    parameter real follower_level     = 0.75,
-    parameter real follower_gain      = 0.85,
+    parameter real follower_center    = 1.274,
+    parameter real follower_level     = 0.680,
+    parameter real follower_gain      = 0.986,
     parameter real follower_curvature = 0.0,
 
     // sampling and subtraction
     parameter real output_zero     = 1.2,
-    parameter real cds_gain_high   = 1.0,
-    parameter real cds_gain_low    = 1.0,
-    parameter real cds_offset_high = 0.0,
-    parameter real cds_offset_low  = 0.0,
-    parameter real out_min         = 0.1,
-    parameter real out_max         = 1.7,
+    parameter real cds_gain_high   = 0.995,
+    parameter real cds_gain_low    = 0.997,
+    parameter real cds_offset_high = 0.026,
+    parameter real cds_offset_low  = 0.0014,
+    parameter real cds_cross_high  = 0.0027,
+    parameter real cds_cross_low   = 0.0072,
+    parameter real out_min         = 0.0,
+    parameter real out_max         = 1.78,
 
     // read noise at out, volts rms, added only when add_noise is set
-    parameter real noise_high = 300.0e-6,
-    parameter real noise_low  = 300.0e-6,
+    parameter real noise_high = 396.0e-6,
+    parameter real noise_low  = 384.0e-6,
     parameter int  add_noise  = 0,
     parameter int  noise_seed = 1
 ) (
@@ -94,10 +96,14 @@ module dg_channel #(
   endfunction
 
   // CDS read, Vout = X0 - g (V_R - V_S) + e, within the output's levels
+  // The column's swings reach the held plates through the off sampling gates, so each read
+  // also carries a small share of the other pair's difference.
   function automatic real cds_read(input real reset_sample, input real signal_sample,
-                                   input real gain, input real offset, input real noise);
+                                   input real other_difference, input real gain, input real share,
+                                   input real offset, input real noise);
     real value;
-    value = output_zero - gain * (reset_sample - signal_sample) + offset + noise;
+    value = output_zero - gain * (reset_sample - signal_sample) + share * other_difference
+            + offset + noise;
     if (value < out_min) value = out_min;
     if (value > out_max) value = out_max;
     cds_read = value;
@@ -120,15 +126,24 @@ module dg_channel #(
     low_signal_level = joined - moved_charge(joined, charge - first, total) * ElectronCharge / total;
   endfunction
 
+  // Column differences of each pair for a packet at the present code
+  function automatic real high_difference(input real charge);
+    high_difference = column(reset_level - hdr_release_step) - column(high_signal_level(charge));
+  endfunction
+
+  function automatic real low_difference(input real charge);
+    low_difference = column(reset_level) - column(low_signal_level(charge, code));
+  endfunction
+
   // Outputs without noise for a packet in a whole frame at the present code
   function automatic real expected_high(input real charge);
-    expected_high = cds_read(column(reset_level - hdr_release_step), column(high_signal_level(charge)),
-                             cds_gain_high, cds_offset_high, 0.0);
+    expected_high = cds_read(high_difference(charge), 0.0, low_difference(charge),
+                             cds_gain_high, cds_cross_high, cds_offset_high, 0.0);
   endfunction
 
   function automatic real expected_low(input real charge);
-    expected_low = cds_read(column(reset_level), column(low_signal_level(charge, code)),
-                            cds_gain_low, cds_offset_low, 0.0);
+    expected_low = cds_read(low_difference(charge), 0.0, high_difference(charge),
+                            cds_gain_low, cds_cross_low, cds_offset_low, 0.0);
   endfunction
 
   // Conversion gains for small packets, volts per electron
@@ -190,9 +205,11 @@ module dg_channel #(
   always @(posedge az) out = output_zero;
 
   always @(posedge rd_h)
-    if (!az) out = cds_read(held_hr, held_hs, cds_gain_high, cds_offset_high, noise_sample(noise_high));
+    if (!az) out = cds_read(held_hr, held_hs, held_lr - held_ls, cds_gain_high, cds_cross_high,
+                            cds_offset_high, noise_sample(noise_high));
 
   always @(posedge rd_l)
-    if (!az) out = cds_read(held_lr, held_ls, cds_gain_low, cds_offset_low, noise_sample(noise_low));
+    if (!az) out = cds_read(held_lr, held_ls, held_hr - held_hs, cds_gain_low, cds_cross_low,
+                            cds_offset_low, noise_sample(noise_low));
 
 endmodule

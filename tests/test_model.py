@@ -51,12 +51,18 @@ def test_follower_fit_recovers_a_quadratic():
 
 
 def test_subtraction_terms():
-    # out = X0 - 0.98 (V_R - V_S) + 0.026, at differences of 0 and 0.25 V
-    gain, offset = model.cds_terms([1.2, 1.2], [1.226, 1.226 - 0.98 * 0.25], [1.14, 1.14], [1.14, 0.89])
-    assert gain == pytest.approx(0.98)
+    # out = X0 - 0.995 d_own + 0.007 d_other + 0.026, over no signal, an own step and an other step
+    own = [0.0, 0.25, 0.0]
+    other = [0.0, 0.0, 0.5]
+    out = [1.2 - 0.995 * mine + 0.007 * theirs + 0.026 for mine, theirs in zip(own, other)]
+    gain, cross, offset = model.cds_terms([1.2] * 3, out, own, other)
+    assert gain == pytest.approx(0.995)
+    assert cross == pytest.approx(0.007)
     assert offset == pytest.approx(0.026)
-    with pytest.raises(fit.FitError):
-        model.cds_terms([1.2, 1.2], [1.2, 1.2], [1.1, 1.1], [1.0, 1.0])
+    with pytest.raises(fit.FitError, match="separate"):
+        model.cds_terms([1.2] * 3, out, [0.0, 0.25, 0.5], [0.0, 0.0, 0.0])
+    with pytest.raises(fit.FitError, match="three"):
+        model.cds_terms([1.2] * 2, out[:2], own[:2], other[:2])
 
 
 def test_records_and_the_gain_slope():
@@ -121,12 +127,12 @@ def test_photodiode_terms_come_from_its_model():
 
 
 def test_stimulus_keeps_sn_still_while_a_pair_tracks():
-    lines = model.cds_stimulus(model.cycle_levels(1.82, 1.74), 1.8)
+    lines = model.cds_stimulus(model.cycle_levels(1.82, 1.74, 0.25, 0.5), 1.8)
     source = next(line for line in lines if line.startswith("Vsn "))
     values = [float(field) for field in source[source.index("(") + 1:-1].split()]
     moments = values[0::2]
     assert all(b >= a for a, b in zip(moments, moments[1:]))
-    for start in (model.CYCLE_START, model.CYCLE_START + model.CYCLE):
+    for start in (model.CYCLE_START + number * model.CYCLE for number in range(3)):
         for begin, end in model.WINDOWS.values():
             inside = [t for t in moments if start + begin * 1e-6 <= t <= start + (end + 0.1) * 1e-6]
             assert not inside
