@@ -32,6 +32,9 @@ WINDOWS = {"lr": (0.0, 0.7), "hr": (0.9, 1.6), "hs": (1.8, 2.5), "ls": (2.7, 3.4
 AZ_LOW = ((3.6, 5.0), (6.0, 7.4))
 READ = {"rd_h": (3.7, 4.9), "rd_l": (6.1, 7.3)}
 EDGE = 1.5e-9
+
+# The subtraction deck runs with a 20 ns step limit, not the frames' 2 ns. Its gains agreed
+# with a 2 ns run to 1e-5 at tt, and it takes a fifth of the time.
 STEP = "20n"
 
 

@@ -19,6 +19,19 @@ RANDOM_COUNT = 2000
 RANDOM_RANGE = (10.0, 1000000.0)
 
 
+def knee(charges, outputs, share=0.1):
+    """Return the first charge after which the slope falls below a share of the first slope."""
+    if len(charges) != len(outputs) or len(charges) < 3:
+        raise fit.FitError("a knee needs three or more points of equal count")
+    slopes = [fit.slope(q0, v0, q1, v1) for q0, v0, q1, v1 in zip(charges, outputs, charges[1:], outputs[1:])]
+    if slopes[0] == 0:
+        raise fit.FitError("the output does not move at the first step")
+    for charge, slope in zip(charges, slopes):
+        if abs(slope) < share * abs(slopes[0]):
+            return charge
+    raise fit.FitError("the slope does not fall over the sweep")
+
+
 def write_table(path, columns, rows):
     """Write whitespace-separated rows under a '#' line naming the columns."""
     lines = ["# " + " ".join(columns)]
@@ -40,7 +53,7 @@ def hg_transfer(binary, folder):
     records = model.run_model(binary, [(LG_CODE, charge) for charge in charges], folder, "hg_transfer")
     write_table(folder / "hg_transfer.txt", ("charge_e", "out_v"),
                 [(record["charge_e"], record["out_high_v"]) for record in records])
-    return model.full_scale(charges, [record["out_high_v"] for record in records])
+    return knee(charges, [record["out_high_v"] for record in records])
 
 
 def ratio_codes(binary, folder):
@@ -96,11 +109,11 @@ def main(arguments=None):
     try:
         binary = model.compile_model(options.out, options.run)
         if "lg" in options.records:
-            knee = lg_transfer(binary, options.out)
-            print(f"LG output stops moving from {knee / 1e3:.1f} ke- at code {LG_CODE}")
+            full = lg_transfer(binary, options.out)
+            print(f"LG output stops moving from {full / 1e3:.1f} ke- at code {LG_CODE}")
         if "hg" in options.records:
-            knee = hg_transfer(binary, options.out)
-            print(f"HG output stops moving from {knee / 1e3:.2f} ke-")
+            bend = hg_transfer(binary, options.out)
+            print(f"HG knee at {bend / 1e3:.2f} ke-")
         if "ratio" in options.records:
             rows = ratio_codes(binary, options.out)
             print(f"ratio from {rows[0][1]:.3f} at code 0 to {rows[-1][1]:.3f} at code 31, "

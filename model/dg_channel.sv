@@ -96,8 +96,8 @@ module dg_channel #(
   endfunction
 
   // CDS read, Vout = X0 - g (V_R - V_S) + e, within the output's levels
-  // The column's swings reach the held plates through the off sampling gates, so each read
-  // also carries a small share of the other pair's difference.
+  // A held pair is disturbed while the other pair samples, so each read also carries a small
+  // share of the other pair's difference.
   function automatic real cds_read(input real reset_sample, input real signal_sample,
                                    input real other_difference, input real gain, input real share,
                                    input real offset, input real noise);

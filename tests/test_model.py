@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from dualgain import fit, model, spice
+from dualgain import fit, model, records, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -144,3 +144,11 @@ def test_main_outside_signoff_fails_clearly():
                           capture_output=True, text=True)
     assert proc.returncode != 0
     assert "not run by signoff" in proc.stderr
+
+
+def test_knee_of_a_clipped_line():
+    charges = [0, 10, 20, 30, 40, 50]
+    outputs = [1.0, 0.9, 0.8, 0.799, 0.798, 0.797]
+    assert records.knee(charges, outputs) == 20
+    with pytest.raises(fit.FitError, match="does not fall"):
+        records.knee(charges, [1.0, 0.9, 0.8, 0.7, 0.6, 0.5])
