@@ -84,19 +84,19 @@ is the smallest packet beyond which the LG output no longer moves, found to 0.5 
 sweeps.
 
 The table gives the runs of ``signoff sim`` at each corner, with the drawn core extracted.
-The seconds are wall time on a shared machine with a load average of about 8 on 8 cores,
-each run with another simulation beside it, so an idle core is faster.
+The seconds are wall time. The tt run had the machine nearly to itself, while the ss and ff
+runs each had another simulation beside them on a shared machine.
 
 ====== ========== ============ ========= ============= =========== ======== =======
 Corner Model gain Transistors  Error     LG full scale HG noise    DR       Time
 ====== ========== ============ ========= ============= =========== ======== =======
-tt     24.450     24.442 uV/e- 0.032 %   669.5 ke-     16.18 e-    92.33 dB 359 s
+tt     24.450     24.442 uV/e- 0.032 %   669.5 ke-     16.18 e-    92.33 dB 246 s
 ss     21.208     21.364 uV/e- 0.732 %   714.5 ke-     15.85 e-    93.08 dB 264 s
 ff     27.710     27.761 uV/e- 0.183 %   619.0 ke-     17.92 e-    90.77 dB 356 s
 ====== ========== ============ ========= ============= =========== ======== =======
 
-The three comparison frames take about three quarters of the time. The block decks take
-about 70 s together and the model itself a few seconds.
+At tt the three comparison frames took 174 s, the block decks 57 s, and the noise decks
+and the model 10 s.
 
 Note that ``dr_db`` takes the LG full scale at the corner's own supply, while the
 ``lg_full_scale`` row holds the transistors to 1.71 V.
