@@ -10,6 +10,7 @@ include mk/crossings.mk
 include mk/offset.mk
 include mk/seq.mk
 include mk/datasheet.mk
+include mk/model.mk
 
 .PHONY: all deps frame test pytest signoff pending clean
 
