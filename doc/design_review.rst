@@ -30,8 +30,8 @@ last column names the row or testbench that now covers it. Rows whose name start
      - Serious
      - About 3.1 fF of C_SN is cap_mim_m3_1, so the ratio follows the MIM corner. Every trim
        bit is a MIM swap of equal perimeter, so its step follows the MIM area capacitance.
-     - ``ratio_trimmed`` and ``ratio_held`` at every corner. The crossing runs are not built
-       yet and are listed in ``signoff/pending``.
+     - ``ratio_trimmed`` and ``ratio_held`` at every corner, and the crossing runs
+       (``make crossings``, recorded in the crossing notes).
    * - F3
      - Offset rows with an OTA whose Vos sigma is 4.5 mV: out minus X0 hides the OTA offset.
      - Serious
@@ -126,10 +126,9 @@ last column names the row or testbench that now covers it. Rows whose name start
    * - R7
      - A fresh clone ran CI in 1247 s on 8 cores before the drawn core existed.
      - Minor
-     - The two configurations run side by side, and frames are cut before corners. Not met
-       yet: a fresh clone took 2916 s with the crossing runs beside it, and the trim, which
-       reruns its 27 C pick at each of its five points with a discarded first frame, is about
-       half of the simulation time. It is listed in ``signoff/pending``.
+     - The two configurations run side by side, frames are cut before corners, each frame
+       carries only the photodiodes that it uses, and the hold testbench stops the clock
+       after its frame.
      - CI wall time and the seconds of each testbench, recorded with each landing.
    * - D1
      - C_SN from charge steps on dg_pixel alone leaves out the photodiode's coupling and the
@@ -137,8 +136,8 @@ last column names the row or testbench that now covers it. Rows whose name start
      - Serious
      - C_SN is taken from a charge step with the photodiode model on SN, a copy of the column
        sink and a 0.5 pF hold capacitor on col, at the HG reset level.
-     - Row ``c_sn`` on the extracted dg_pixel. ``model_hg_gain`` comes with the model and is
-       listed in ``signoff/pending``.
+     - Row ``c_sn`` on the extracted dg_pixel, and ``model_hg_gain`` at every corner, whose
+       model takes C_SN from the same step (``bench/model_sn.sp``).
    * - D2
      - Three analog configurations run one after another would take CI past 30 minutes.
      - Serious
@@ -147,7 +146,8 @@ last column names the row or testbench that now covers it. Rows whose name start
        uses, the trim picks from the LG capacitance of every code, and the hold testbench
        stops the sequencer clock once the frame is over.
      - CI wall time, and the seconds of each testbench that ``.ci/run`` prints at its end
-       (``dualgain/timing.py``).
+       (``dualgain/timing.py``). The planted fault that moves the model, ``sink_copy_narrow``,
+       is caught by the sink rows, whose testbench takes seconds.
    * - D3
      - A reset test that counts unknown outputs after the first clock passes an output with no
        reset branch.

@@ -232,8 +232,34 @@ Trim pick from the LG capacitance alone
 A trim that picked its code from the ratio at code 16 scaled by C_LG(code) / C_LG(16) chose
 code 10 at tt, 0.68 % off 20, where code 11 gives 0.37 %. The measured ratio moves about 8 %
 more per code than C_LG predicts (19.864 at code 10 and 20.074 at code 11 against 19.959 and
-20.154 predicted from 21.155 at code 16), because a part of the LG output does not scale
-with C_LG. The trim now verifies the first pick and fits the inverse ratio as a / C_LG + b
+20.154 predicted from 21.155 at code 16), because the LG read carries a share of the HG pair
+(the cross share of the channel model), which does not scale with C_LG. The trim now verifies the first pick and fits the inverse ratio as a / C_LG + b
 through both ratios, which predicted the ratio at code 11 within 0.002 %, and keeps the code
 nearest 20 (``trim`` at tt).
+
+Cross share between the read pairs
+----------------------------------
+
+The first model testbench gave cg_err_pct of 1.01 % at tt and 1.36 % at ss, with an HG CDS
+gain of 0.9845. Its subtraction deck stepped the LG pair by 0.5 V in the same cycle as a
+10 ke- HG step, and the LG sample's swing disturbs the held HG pair. The deck now runs three
+cycles (no signal, an HG step alone, an LG step alone), and the model carries a cross share,
+Vout = X0 - g (V_R - V_S) + c (V_R' - V_S') + e, with c of 0.27 % (HG) and 0.72 % (LG) at tt
+and 1.46 % (LG) at ss. cg_err_pct is then 0.03 % at tt (``model``).
+
+Trim capacitance of each code in the model testbench
+----------------------------------------------------
+
+The model's first trim deck read the HDR capacitance of each code with a scatter of about
+1 fF, one step at 0.23 fF, because it integrated the hdr source's current over 20 ns edges
+with a 5 ns step limit. With 40 ns edges and a 1 ns limit its steps are 1.04 to 1.26 fF and
+the fit of a base and five bit weights lies within 0.14 fF (``model`` at tt).
+
+HG knee of the model records
+----------------------------
+
+Once the cross share was in the model, the HG transfer record failed with "output still
+moves at the end of the sweep", because the HG read keeps following the LG signal past the
+knee. The record now puts the knee where the slope falls below 10 % of its start
+(``make model-records``).
 

@@ -37,9 +37,10 @@ def predict(ratio_mid, capacitance):
 def predict_two(ratio_mid, code, ratio_code, capacitance):
     """Return the ratio expected at every code from the ratios at mid code and one more code.
 
-    The inverse ratio is fitted as a / C_LG + b. The constant b holds a part of the LG output
-    that the LG capacitance does not scale. At tt it makes one code step move the ratio by
-    about 8 % more than C_LG alone says."""
+    The inverse ratio is fitted as a / C_LG + b. The constant b holds the share of the HG
+    pair that the LG read carries (the model's cross share), which the LG capacitance does
+    not scale. At tt it makes one code step move the ratio by about 8 % more than C_LG alone
+    says."""
     check_capacitance(capacitance)
     if ratio_mid <= 0 or ratio_code <= 0:
         raise fit.FitError("a measured ratio is not positive")
