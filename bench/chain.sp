@@ -13,7 +13,7 @@ Xpd3 sn tx 0 pd_model packet=400000 t_exp0=25.5u t_exp1=27.5u ctx=1e-21
 
 .control
 save v(out) v(az) v(valid_h) v(valid_l) v(sn) v(xdut.col)
-tran 2n 36.9u
+tran 2n 36.9u 0 10n
 
 * sample X0 at each az release and out at each valid fall
 meas tran x0h1 find v(out) when v(az)=0.9 fall=1

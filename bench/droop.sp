@@ -10,7 +10,7 @@ droop: held differences over 100 us after a read
 .control
 save v(xdut.lr_top) v(xdut.lr_bot) v(xdut.hr_top) v(xdut.hr_bot)
 + v(xdut.hs_top) v(xdut.hs_bot) v(xdut.ls_top) v(xdut.ls_bot)
-tran 5n 113.5u
+tran 5n 113.5u 0 10n
 
 * held pair differences
 let hg = v(xdut.hr_top) - v(xdut.hr_bot) - v(xdut.hs_top) + v(xdut.hs_bot)

@@ -10,7 +10,7 @@ frame: one whole-channel frame at mid code with a 20 ke- packet
 .control
 save v(out) v(az) v(valid_h) v(valid_l) v(sn) v(xdut.hdr) v(xdut.col) v(xdut.x) v(rst) v(hdr) v(tx)
 + v(rd_h) v(rd_l)
-tran 2n 12.9u
+tran 2n 12.9u 0 10n
 
 * CDS outputs of the frame
 meas tran x0h find v(out) when v(az)=0.9 fall=1

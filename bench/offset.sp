@@ -11,7 +11,7 @@ offset: dark frame, CDS outputs against the outside vref
 save v(out) v(az) v(valid_h) v(valid_l) v(vref) v(rd_h) v(rd_l)
 + v(xdut.lr_top) v(xdut.lr_bot) v(xdut.hr_top) v(xdut.hr_bot)
 + v(xdut.hs_top) v(xdut.hs_bot) v(xdut.ls_top) v(xdut.ls_bot)
-tran 2n 12.9u
+tran 2n 12.9u 0 10n
 
 * out and X0 against vref
 meas tran x0h find v(out) when v(az)=0.9 fall=1

@@ -9,7 +9,7 @@ power: supply current averaged over one whole frame
 
 .control
 save i(vvdd) v(vdd_source)
-tran 2n 13.4u
+tran 2n 13.4u 0 10n
 
 * one frame period from the start pulse
 let drawn = -i(vvdd) * v(vdd_source)

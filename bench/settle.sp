@@ -41,7 +41,7 @@ Rrd_l rd_l_o rd_l 1k
 
 .control
 save v(out) v(az) v(rd_h) v(rd_l) v(xdut.x) v(xdut.hr_bot) v(vdd_source)
-tran 1n 30.9u
+tran 1n 30.9u 0 10n
 set wr_singlescale
 wrdata settle.txt v(out) v(az) v(rd_h) v(rd_l) v(xdut.x) v(xdut.hr_bot) v(vdd_source)
 .endc

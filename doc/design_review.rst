@@ -143,8 +143,10 @@ last column names the row or testbench that now covers it. Rows whose name start
      - Serious
      - One analog configuration holds the three drawn cells with one row group each, and it
        runs beside the models configuration. Each frame carries only the photodiodes that it
-       uses, the trim picks from the LG capacitance of every code, and the hold testbench
-       stops the sequencer clock once the frame is over.
+       uses, the trim picks from the LG capacitance of every code, the hold testbench stops
+       the sequencer clock once the frame is over, whole-channel transients let their step
+       grow to 10 ns where the channel is quiet, and the trim and INL frames, which take only
+       slopes and a line fit, run with reltol 1e-3.
      - CI wall time, and the seconds of each testbench that ``.ci/run`` prints at its end
        (``dualgain/timing.py``). The planted fault that moves the model, ``sink_copy_narrow``,
        is caught by the sink rows, whose testbench takes seconds.

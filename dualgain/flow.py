@@ -34,7 +34,7 @@ def run_flow(work):
                for kind in ("logs", "reports", "results")}
     target = folders["logs"] / "6_report.log"
     command = ["make", "-f", str(Path(flow_home, "Makefile")),
-               f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=2",
+               f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=4",
                str(target)]
     print(f"running the stock flow on {PLATFORM}, log in {work / 'flow.log'}", flush=True)
     with open(work / "flow.log", "w") as log:

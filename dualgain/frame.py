@@ -9,7 +9,15 @@ PERIOD = 12e-6
 FRAME = 11.6e-6
 PD_UNIT = 1e5
 CLOCK_PERIOD = 100e-9
+
+# Let the step grow past the print step where the channel is quiet. ngspice otherwise caps
+# it at the print step, and a 2 ns cap costs about a sixth of a frame's run time for 0.03 mV.
+MAX_STEP = "10n"
 OPTIONS = ".options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear"
+
+# Slopes between frames, such as the gain ratio, move by about 0.01 % with reltol 1e-3,
+# while absolute levels move by about 0.5 mV. A run that only takes slopes can use it.
+SLOPE_OPTIONS = ".options reltol=1e-3 vntol=1e-7 abstol=1e-13 method=gear"
 
 
 def stop_time(frames):
@@ -48,14 +56,14 @@ def photodiodes(packets):
     return lines
 
 
-def deck(header, netlist, packets, code, extra=(), title="dualgain frames"):
+def deck(header, netlist, packets, code, extra=(), title="dualgain frames", options=OPTIONS):
     """Return a deck that runs one frame for each packet at one trim code."""
     frames = len(packets)
     lines = [f"* {title}", header, f".include {netlist}",
-             spice.inline(spice.ROOT / "bench/channel_tb.inc"), OPTIONS,
+             spice.inline(spice.ROOT / "bench/channel_tb.inc"), options,
              f".param seq_clocks={clocks(frames)} code={code} seq_start={START} seq_period={PERIOD}"]
     lines += photodiodes(packets)
-    lines += [".control", "set noaskquit", f"tran 2n {stop_time(frames):.4g}"]
+    lines += [".control", "set noaskquit", f"tran 2n {stop_time(frames):.4g} 0 {MAX_STEP}"]
     lines += measures(frames)
     lines += list(extra)
     lines += [".endc", ".end"]
@@ -73,8 +81,8 @@ def signals(log, frames):
     return high, low
 
 
-def run(header, netlist, packets, code, folder, name):
-    log = spice.run(deck(header, netlist, packets, code), folder, name)
+def run(header, netlist, packets, code, folder, name, options=OPTIONS):
+    log = spice.run(deck(header, netlist, packets, code, options=options), folder, name)
     return signals(log, len(packets))
 
 

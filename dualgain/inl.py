@@ -42,10 +42,11 @@ def main():
         # full scale of this corner and supply
         full_scale = fullscale.moved_charge(header, netlist, folder)
 
-        # ten frames over it
+        # Run ten frames over it. The line fit takes out what a looser reltol moves in common,
+        # and at ff the ten outputs moved by at most 0.12 mV of 1.08 V with reltol 1e-3.
         packets = charges(full_scale)
         deck = frame.deck(header, netlist, packets, fullscale.CODE, plate_measures(len(packets)),
-                          title="dualgain low-gain linearity")
+                          title="dualgain low-gain linearity", options=frame.SLOPE_OPTIONS)
         log = spice.run(deck, folder, "inl_frames")
         inl, plate_min, low = evaluate(log, packets, full_scale)
     except (spice.SimulationError, fit.FitError, OSError) as error:

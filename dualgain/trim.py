@@ -76,7 +76,8 @@ def measure(header, netlist, code, folder, name):
     A dark frame runs first and is not used, because the first frame after power-up starts
     with the hold capacitors at arbitrary levels, and their swing to the column couples into
     the held pairs beside them."""
-    high, low = frame.run(header, netlist, (0,) + FIELDS, code, folder, name)
+    high, low = frame.run(header, netlist, (0,) + FIELDS, code, folder, name,
+                          options=frame.SLOPE_OPTIONS)
     hg = fit.slope(FIELDS[0], high[1], FIELDS[1], high[2])
     lg = fit.slope(FIELDS[0], low[1], FIELDS[1], low[2])
     return fit.ratio(hg, lg)
