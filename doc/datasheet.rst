@@ -251,8 +251,8 @@ The Source column says what was simulated:
 * model: the real-number SystemVerilog model of the channel
 
 The corners are tt (1.8 V, 27 C), ss with high resistors and MIM (1.71 V, -20 C) and ff with
-low resistors and MIM (1.89 V, 85 C). A cell that reads "not run" has no figure in the run,
-and a row of the model or of the sequencer is not run until its testbench is built.
+low resistors and MIM (1.89 V, 85 C). A cell that reads "not run" has no figure in the run
+that the tables were made from.
 
 .. include:: datasheet_rows.rst
 

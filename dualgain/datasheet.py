@@ -129,7 +129,7 @@ def lginl_points(folder):
     folder = Path(folder)
     deck = read_text(folder / "inl_frames.sp")
     packets = {}
-    for match in re.finditer(r"^\.param\s+packet(\d+)\s*=\s*(\S+)\s*$", deck, re.M):
+    for match in re.finditer(r"^Xpd(\d+)\s.*\bpd_model\s+packet=(\S+)", deck, re.M):
         packets[int(match.group(1))] = number(match.group(2), f"{folder}/inl_frames.sp packet")
     count = len(packets)
     if count < 3 or sorted(packets) != list(range(1, count + 1)):

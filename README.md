@@ -33,7 +33,7 @@ to 20. The pixel follows the dual-gain voltage-sampling pixel of the EuroCMOSHF 
 | dg_sh | top-plate, bottom-plate and read switches with their drivers | schematic |
 | dg_cds | folded-cascode OTA with nfet input pair and its autozero switch | schematic |
 | dg_bias | constant-gm reference on res_high_po with start-up, and the mirrors | schematic |
-| dg_seq | the frame sequencer, synthesisable SystemVerilog | RTL |
+| dg_seq | the frame sequencer, synthesisable SystemVerilog, placed and routed by the kit's stock flow on sky130hd | RTL |
 
 The channel netlist is `cells/dg_channel.sp`. The photodiode is a testbench model,
 `bench/pd_model.sp`. The drawn cells come from one gdstk script, `layout/core.py`, and every
@@ -53,50 +53,64 @@ The pictures are made by `make layout-png`.
 | lg_full_scale | at least 500 ke- | 528 ke- | ff, 1.71 V | extracted core |
 | lg_inl | at most 1 % FS | 0.38 % FS | ff | extracted core |
 | hg_noise | at most 25 e- rms | 17.9 e- rms (estimate) | ff | extracted core |
-| ratio_trimmed | at most 1 % | 0.38 % | ff, 27 C, 1.8 V | extracted core |
-| ratio_held | at most 2 % | 1.60 % | ff, -20 C, 1.89 V | extracted core |
+| ratio_trimmed | at most 1 % | 0.43 % | tt, 27 C, 1.8 V | extracted core |
+| ratio_held | at most 2 % | 1.55 % | ff, -20 C, 1.89 V | extracted core |
 | cds_settling | at most 2 us | 0.83 us | ss, -20 C | extracted core |
-| cds_offset_hg | sigma at most 3 mV | 2.31 mV | tt, 30 samples | extracted core |
+| cds_offset_hg | sigma at most 3 mV | 2.32 mV | tt, 30 samples | extracted core |
 | cds_offset_lg | sigma at most 3 mV | 1.88 mV | tt, 30 samples | extracted core |
 | power | at most 0.25 mW | 0.063 mW | tt | extracted core |
+| model_hg_gain | at most 3 % | 0.72 % | ss | model against extracted core |
 | function_tt | 16 to 24 | 19.48 | tt | extracted core |
-| function | 16 to 24 | 18.91 (worst) | ff | extracted core |
+| function | 16 to 24 | 18.91 | ff | extracted core |
 | cds_stability | at least 60 deg | 65.8 deg | ss | extracted core |
-| bias_startup | at most 10 us | 2.38 us | ss | extracted core |
+| bias_startup | at most 10 us | 2.38 us | ss | schematic |
+| seq_bench | 0 failed checks | 0 | | RTL and model in Icarus |
+| seq_reset | 0 unknown outputs | 0 | | RTL in Icarus |
+| seq_route | 0 violations | 0 | slow and fast | stock flow on sky130hd |
+| seq_setup_slack | at least 0 ns | 76.8 ns | slow and fast, 5 % derate | stock flow on sky130hd |
+| seq_hold_slack | at least 0 ns | 0.23 ns | slow and fast, 5 % derate | stock flow on sky130hd |
+| dynamic_range (stretch) | at least 88 dB | 90.8 dB | ff | model |
 | hold_droop (stretch) | at most 2 mV | 0.20 mV | ff, 85 C | extracted core |
-| model_hg_gain | at most 3 % | not built | | model |
-| dynamic_range (stretch) | at least 88 dB | not built | | model |
-| seq_bench, seq_reset | 0 | not built | | |
-| seq_route, seq_setup_slack, seq_hold_slack | 0, at least 0 ns | not built | | |
 | sn_charge (own) | within 50 e- | 18.0 e- | ff | extracted core |
-| trim_plate_floor (own) | at least 0 V | 0.88 V | ss | extracted core |
+| trim_plate_floor (own) | at least 0 V | 0.89 V | ss | extracted core |
 | read_m_high (own) | at most 1.45 V | 1.03 V | ss | extracted core |
-| read_m_low (own) | at least 0 V | 0.32 V | ss | extracted core |
+| read_m_low (own) | at least 0 V | 0.29 V | ss | extracted core |
 | read_x_high (own) | at most 0.3 V over vdd | -0.15 V | ss | extracted core |
-| sink_saturation (own) | at most 0.12 V | 0.115 V | ff | schematic |
-| sink_drain_margin (own) | at least 0 V | 0.091 V | ss | schematic |
+| sink_saturation (own) | at most 0.12 V | 0.115 V | ff | extracted core |
+| sink_drain_margin (own) | at least 0 V | 0.091 V | ss | extracted core |
 | pd_transfer (own) | at most 0.1 % | 0.005 % | every corner | bench model |
 | pd_stop (own) | 0.79 to 0.81 V | 0.800 V | every corner | bench model |
-| trim_step_min (own) | at least 0.5 % of 114 fF | 0.79 % | ff | extracted core |
-| trim_step_max (own) | at most 1.5 % of 114 fF | 1.28 % | ss | extracted core |
+| trim_step_min (own) | at least 0.5 % of 114 fF | 0.80 % | ff | extracted core |
+| trim_step_max (own) | at most 1.5 % of 114 fF | 1.22 % | ss | extracted core |
 | c_sn (own, drawn core) | 5.0 to 7.5 fF | 7.37 fF | ss | extracted |
 | core_trim_step_min, _max (own) | 0.5 to 1.5 % of code 16 | 0.88 to 1.19 % | ss, ff | extracted |
 | the same, 30 mismatch samples | 0.5 to 1.5 % of code 16 | 0.85 to 1.21 % | tt | extracted |
 | hold_m_hg, hold_m_lg (own) | at most 30 fF | 24.6, 25.6 fF | every corner | extracted |
 | hold_top_hr, _hs, _lr, _ls (own) | at most 10 fF | 7.9 to 9.2 fF | every corner | extracted |
 
-The figures come from one `bash .ci/run` on a fresh clone with an empty HOME (8 cores,
-2916 s with the crossing runs beside it), which ran `signoff run` on both configurations:
-`signoff/dualgain.toml` ended in SIGNOFF OPEN, with every row not met on `signoff/pending`,
-and `signoff/dualgain_core.toml` ended in SIGNOFF PASS. "Extracted core" means the
-whole-channel testbenches with dg_pixel, dg_trim_caps and dg_sh_caps from their extracted
-layouts (capacitance only) and the other cells from their schematics. "Extracted" means the
-drawn cells alone, with DRC clean in KLayout and Magic and LVS matched. The noise figure is an
-estimate from .noise, kT/C and the shot noise of the charge moved on SN, because ngspice has
-no periodic noise analysis. The three planted circuit faults of the channel and the planted
-layout fault of the drawn core were all caught.
+The figures come from one `bash .ci/run` on a fresh clone of commit 51b8c98 with an empty
+HOME (8 cores, 1097 s), which ran `signoff run` on both configurations side by side: both
+`signoff/dualgain.toml` and `signoff/dualgain_core.toml` ended in SIGNOFF PASS. CI prints
+the seconds of each testbench at its end. "Extracted core" means the whole-channel
+testbenches with dg_pixel, dg_trim_caps and dg_sh_caps from their extracted layouts
+(capacitance only) and the other cells from their schematics. "Extracted" means the drawn
+cells alone, with DRC clean in KLayout and Magic and LVS matched. signoff's own table calls
+every row whose netlist mixes extracted and schematic cells "met on the schematic". The noise
+figure is an estimate from .noise, kT/C and the shot noise of the charge moved on SN, because
+ngspice has no periodic noise analysis. The model row compares the real-number model, whose
+parameters come from block simulations of the same netlist at the same corner, with the HG
+gain of the transistors. All seven planted faults were caught: four in the circuits
+(`bottom_plates_on_vref`, `out_load_in_picofarads`, `startup_gate_on_vss` and
+`sink_copy_narrow`, the last of which also moves the model), one in the layout
+(`dummy_ring_on_hr_bot`) and two in the logic (`second_tx_with_hdr` and
+`valid_l_without_reset`).
 
-Two records are kept outside CI: the crossing corners (`make crossings`, results in the
+The user guide is the datasheet, `doc/datasheet.rst`: pins, sequence and timing, trim,
+results and the main curves. `make datasheet` rebuilds its tables and plots from the runs in
+`build/signoff` (or `RUNS=...`) and the model's records in `build/model`.
+
+Three records are kept outside CI: the model's long records (`make model-records`, results in
+the model notes under `doc/notes`), the crossing corners (`make crossings`, results in the
 crossing notes under `doc/`) and a 300-sample offset run (`make offset300` in the offset
 notes). The 300-sample run gave 2.05 mV (HG) and 1.58 mV (LG) of sigma on an earlier state of
 the channel.
@@ -108,7 +122,8 @@ The plot is made by `make frame` (`dualgain/plot.py` on the frame testbench's wa
 ## Set-up and use
 
 You need the tools of this machine's kind: ngspice 45 with d_cosim and Icarus support, Icarus
-Verilog, Python 3 and the sky130A PDK under `$PDK_ROOT`. The sign-off tool `signoff` must be
+Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 and
+the sky130A PDK under `$PDK_ROOT`. The sign-off tool `signoff` must be
 on the path: it is a tool the project needs, not part of it. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
@@ -122,6 +137,9 @@ the pending list:
 
     make test
 
+Work on one part at a time with `signoff sim signoff/dualgain.toml BENCH --corner tt`, or
+run the sequencer's testbench and reset test in Icarus with `make seq`.
+
 Both commands first install what they need on a fresh machine (pytest, numpy, matplotlib and
 gdstk from PyPI, and Debian's patch where it is missing), and draw the core before any
 simulation. CI runs `bash .ci/run`, which adds make
@@ -133,10 +151,12 @@ where it is missing and then runs `make test`.
 |---|---|
 | cells | leaf blocks and the channel netlist |
 | rtl | sequencer |
-| bench | testbenches, the photodiode model and the sequencer's d_cosim drive |
-| dualgain | trim procedure, noise estimate, full-scale and INL measurement, fits, gm/ID tables, frame plot |
+| model | real-number SystemVerilog model of the channel and its frame runner |
+| flow | stock-flow configuration and constraints of the sequencer on sky130hd |
+| bench | testbenches, the photodiode model, the sequencer's d_cosim drive and its Icarus testbenches |
+| dualgain | trim procedure, noise estimate, full-scale and INL measurement, model parameters and records, sequencer and flow runners, datasheet generator, fits, gm/ID tables, frame plot |
 | layout | gdstk script of the drawn core |
 | tests | pytest tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | signoff | sign-off configurations (the channel, and the drawn core), the locked limits and the pending list |
 | crossings | configuration and script of the crossing runs outside CI |
-| doc | design review table, design notes and design failures |
+| doc | datasheet, design review table, design notes and design failures |
