@@ -549,9 +549,15 @@ def commit_of(runs):
     return commit, date
 
 
+CHECKOUT = {}
+
+
 def project_commit():
-    commit, _ = commit_of(ROOT / "build" / "signoff")
-    return commit or "unknown"
+    """Return the commit of the checkout, as it stood before this run wrote anything."""
+    if "commit" not in CHECKOUT:
+        commit, _ = commit_of(ROOT / "build" / "signoff")
+        CHECKOUT["commit"] = commit or "unknown"
+    return CHECKOUT["commit"]
 
 
 def not_run_sentence(rows):
@@ -591,6 +597,7 @@ def main(argv=None):
     parser.add_argument("--label", default="", help="name of the run in captions")
     arguments = parser.parse_args(argv)
 
+    project_commit()
     runs_path = Path(arguments.runs)
     doc = Path(arguments.doc)
     model = Path(arguments.model)
