@@ -1,34 +1,9 @@
 Trim capacitance at every code
-.param slot=0.4u cwire=0.2f
 
-* Count through the 32 codes, one code per slot
-Vt0 t0drv 0 PULSE(0 {vdd} {slot} 1n 1n {slot-1n} {2*slot})
-Vt1 t1drv 0 PULSE(0 {vdd} {2*slot} 1n 1n {2*slot-1n} {4*slot})
-Vt2 t2drv 0 PULSE(0 {vdd} {4*slot} 1n 1n {4*slot-1n} {8*slot})
-Vt3 t3drv 0 PULSE(0 {vdd} {8*slot} 1n 1n {8*slot-1n} {16*slot})
-Vt4 t4drv 0 PULSE(0 {vdd} {16*slot} 1n 1n {16*slot-1n} {32*slot})
-Rt0 t0drv t0 1k
-Rt1 t1drv t1 1k
-Rt2 t2drv t2 1k
-Rt3 t3drv t3 1k
-Rt4 t4drv t4 1k
-
-* Reset the plates after each code change, with hdr at vdd
-Vrst rstdrv 0 PULSE(0 {vdd} 20n 1n 1n 100n {slot})
-Rrst rstdrv rst 1k
-
-* Step hdr down by 1 V after reset and back up before the next code
-Vhdr hdrdrv 0 PULSE({vdd} {vdd-1} 200n 20n 20n 140n {slot})
-Rhdr hdrdrv hdr 100
+.include bench/code_steps.inc
+.param cwire=0.2f
 
 Vdd vdd 0 {vdd}
-
-* Count the charge that hdr draws on a 1 pF integrator. Integrating the current afterwards
-* over the stored time points misses up to 4 % of it at the corners of the step. The 1 Gohm
-* keeps the leakage's DC level small and decays by 0.02 % over one step.
-Fcount 0 counted Vhdr 1
-Ccount counted 0 1p
-Rcount counted 0 1G
 Xcaps hdr plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 0 dg_trim_caps
 Xdut plate0 twin0 plate1 twin1 plate2 twin2 plate3 twin3 plate4 twin4 t0 t1 t2 t3 t4 rst vdd 0
 + dg_trim

@@ -252,8 +252,10 @@ Trim capacitance of each code in the model testbench
 
 The model's first trim deck read the HDR capacitance of each code with a scatter of about
 1 fF, one step at 0.23 fF, because it integrated the hdr source's current over 20 ns edges
-with a 5 ns step limit. With 40 ns edges and a 1 ns limit its steps are 1.04 to 1.26 fF and
-the fit of a base and five bit weights lies within 0.14 fF (``model`` at tt).
+with a 5 ns step limit, the same loss as in the trim-step testbench. A finer step limit
+first hid it. The model's deck, the trim-step testbench and the trim's LG capacitance deck
+now share one code counter with the charge integrator (``bench/code_steps.inc``), and the fit
+of a base and five bit weights lies within 0.11 fF (``model`` at tt).
 
 HG knee of the model records
 ----------------------------
