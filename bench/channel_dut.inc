@@ -22,7 +22,7 @@ Rt2 t2_source t2 1k
 Rt3 t3_source t3 1k
 Rt4 t4_source t4 1k
 
-Xdut sn out vref vb rst hdr s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls az rd_h rd_l
+Xdut sn out vref vb rst hdr s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls az rx_h rd_h rx_l rd_l
 + t0 t1 t2 t3 t4 vdd 0 dg_channel
 
 * next stage, a 1 pF sampling input

@@ -22,7 +22,7 @@ Rt4 code_high t4 1k
 Vlow low 0 0
 Vhigh high 0 {vdd}
 
-Xdut sn out vref vb rst hdr s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls az rd_h rd_l
+Xdut sn out vref vb rst hdr s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls az rx_h rd_h rx_l rd_l
 + t0 t1 t2 t3 t4 vdd 0 dg_channel
 
 * next stage

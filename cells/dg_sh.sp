@@ -31,19 +31,22 @@ XMB bot bon vb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=
 .ends dg_sh_cell
 
 * one read pair, reset on the x side and signal on the out side
-.subckt dg_sh_read x out rtop rbot stop sbot rd vdd vss
+* The x-side gate has its own control, which closes while autozero still holds x, so the
+* amplifier supplies that gate's channel charge and the reset top plate's parasitic charge.
+.subckt dg_sh_read x out rtop rbot stop sbot rx rd vdd vss
+Xdx rx xon xonb vdd vss dg_sh_drv
 Xdr rd ron ronb vdd vss dg_sh_drv
-Xtx rtop x ron ronb vdd vss dg_sh_tg
+Xtx rtop x xon xonb vdd vss dg_sh_tg
 Xtm rbot sbot ron ronb vdd vss dg_sh_tg
 Xto stop out ron ronb vdd vss dg_sh_tg
 .ends dg_sh_read
 
-.subckt dg_sh col x out vb s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls rd_h rd_l vdd vss
+.subckt dg_sh col x out vb s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls rx_h rd_h rx_l rd_l vdd vss
 + lr_top lr_bot hr_top hr_bot hs_top hs_bot ls_top ls_bot
 Xlr col lr_top lr_bot vb s_lr b_lr vdd vss dg_sh_cell
 Xhr col hr_top hr_bot vb s_hr b_hr vdd vss dg_sh_cell
 Xhs col hs_top hs_bot vb s_hs b_hs vdd vss dg_sh_cell
 Xls col ls_top ls_bot vb s_ls b_ls vdd vss dg_sh_cell
-Xrh x out hr_top hr_bot hs_top hs_bot rd_h vdd vss dg_sh_read
-Xrl x out lr_top lr_bot ls_top ls_bot rd_l vdd vss dg_sh_read
+Xrh x out hr_top hr_bot hs_top hs_bot rx_h rd_h vdd vss dg_sh_read
+Xrl x out lr_top lr_bot ls_top ls_bot rx_l rd_l vdd vss dg_sh_read
 .ends dg_sh

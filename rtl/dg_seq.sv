@@ -18,7 +18,9 @@ module dg_seq (
     output logic b_hs,
     output logic b_ls,
     output logic az,
+    output logic rx_h,
     output logic rd_h,
+    output logic rx_l,
     output logic rd_l,
     output logic valid_h,
     output logic valid_l
@@ -38,6 +40,8 @@ module dg_seq (
   localparam int SecondAzTicks  = 10;
   localparam int ReadPairTicks  = 12;
   localparam int ValidTicks     = 2;
+  localparam int PrechargeFirst = 1;
+  localparam int PrechargeTicks = 7;
 
   // step boundaries
   localparam int LgResetStep  = ResetTicks;
@@ -62,6 +66,11 @@ module dg_seq (
   localparam int ReadLowRise  = SecondAzFall + 1;
   localparam int ReadLowFall  = ReadLowRise + ReadPairTicks;
   localparam int FinalAzRise  = ReadLowFall + 1;
+
+  // plate precharge, every plate at the start of the frame and the HG plates before the LG read
+  localparam int FramePrechargeFall = PrechargeFirst + PrechargeTicks;
+  localparam int HighPrechargeFirst = SecondAzRise;
+  localparam int HighPrechargeFall  = HighPrechargeFirst + PrechargeTicks;
 
   localparam int CountBits = $clog2(FrameTicks);
 
@@ -88,6 +97,27 @@ module dg_seq (
 
   function automatic logic top_window(input logic [CountBits-1:0] tick, input int first, input int step_end);
     top_window = in_window(tick, first + 1, step_end - 1);
+  endfunction
+
+  // Precharge windows. Every top-plate and bottom-plate switch closes at the start of the
+  // frame while rst holds the column at its reset level, so every frame starts from the same
+  // plates. The HG plates are precharged again after the HG read, so that the nets that
+  // carried the HG signal are back at their level of the LG reset sample when the LG pair is
+  // read. Bottom plates open one tick before top plates, as in a sample.
+  function automatic logic frame_precharge_bottom(input logic [CountBits-1:0] tick);
+    frame_precharge_bottom = in_window(tick, PrechargeFirst, FramePrechargeFall - 1);
+  endfunction
+
+  function automatic logic frame_precharge_top(input logic [CountBits-1:0] tick);
+    frame_precharge_top = in_window(tick, PrechargeFirst, FramePrechargeFall);
+  endfunction
+
+  function automatic logic high_precharge_bottom(input logic [CountBits-1:0] tick);
+    high_precharge_bottom = in_window(tick, HighPrechargeFirst, HighPrechargeFall - 1);
+  endfunction
+
+  function automatic logic high_precharge_top(input logic [CountBits-1:0] tick);
+    high_precharge_top = in_window(tick, HighPrechargeFirst, HighPrechargeFall);
   endfunction
 
   // Advance the frame counter
@@ -136,7 +166,9 @@ module dg_seq (
       b_hs    <= 1'b0;
       b_ls    <= 1'b0;
       az      <= 1'b1;
+      rx_h    <= 1'b0;
       rd_h    <= 1'b0;
+      rx_l    <= 1'b0;
       rd_l    <= 1'b0;
       valid_h <= 1'b0;
       valid_l <= 1'b0;
@@ -153,7 +185,9 @@ module dg_seq (
       b_hs    <= 1'b0;
       b_ls    <= 1'b0;
       az      <= 1'b1;
+      rx_h    <= 1'b0;
       rd_h    <= 1'b0;
+      rx_l    <= 1'b0;
       rd_l    <= 1'b0;
       valid_h <= 1'b0;
       valid_l <= 1'b0;
@@ -162,17 +196,27 @@ module dg_seq (
       hdr     <= !in_window(next_count, HgResetStep, LgSignalStep);
       tx      <= in_window(next_count, FirstTxRise, FirstTxFall)
                  || in_window(next_count, SecondTxRise, SecondTxFall);
-      b_lr    <= bottom_window(next_count, LgResetStep + 1, HgResetStep);
-      s_lr    <= top_window(next_count, LgResetStep + 1, HgResetStep);
-      b_hr    <= bottom_window(next_count, HgResetStep + 1, HgSignalStep);
-      s_hr    <= top_window(next_count, HgResetStep + 1, HgSignalStep);
-      b_hs    <= bottom_window(next_count, HgSignalStep + 1, LgSignalStep);
-      s_hs    <= top_window(next_count, HgSignalStep + 1, LgSignalStep);
-      b_ls    <= bottom_window(next_count, LgSignalStep + 1, ReadStep);
-      s_ls    <= top_window(next_count, LgSignalStep + 1, ReadStep);
+      b_lr    <= bottom_window(next_count, LgResetStep + 1, HgResetStep)
+                 || frame_precharge_bottom(next_count);
+      s_lr    <= top_window(next_count, LgResetStep + 1, HgResetStep)
+                 || frame_precharge_top(next_count);
+      b_hr    <= bottom_window(next_count, HgResetStep + 1, HgSignalStep)
+                 || frame_precharge_bottom(next_count) || high_precharge_bottom(next_count);
+      s_hr    <= top_window(next_count, HgResetStep + 1, HgSignalStep)
+                 || frame_precharge_top(next_count) || high_precharge_top(next_count);
+      b_hs    <= bottom_window(next_count, HgSignalStep + 1, LgSignalStep)
+                 || frame_precharge_bottom(next_count) || high_precharge_bottom(next_count);
+      s_hs    <= top_window(next_count, HgSignalStep + 1, LgSignalStep)
+                 || frame_precharge_top(next_count) || high_precharge_top(next_count);
+      b_ls    <= bottom_window(next_count, LgSignalStep + 1, ReadStep)
+                 || frame_precharge_bottom(next_count);
+      s_ls    <= top_window(next_count, LgSignalStep + 1, ReadStep)
+                 || frame_precharge_top(next_count);
       az      <= !in_window(next_count, FirstAzFall, SecondAzRise)
                  && !in_window(next_count, SecondAzFall, FinalAzRise);
+      rx_h    <= in_window(next_count, FirstAzFall - 1, ReadHighFall);
       rd_h    <= in_window(next_count, ReadHighRise, ReadHighFall);
+      rx_l    <= in_window(next_count, SecondAzFall - 1, ReadLowFall);
       rd_l    <= in_window(next_count, ReadLowRise, ReadLowFall);
       valid_h <= in_window(next_count, ReadHighFall - ValidTicks - 1, ReadHighFall - 1);
       valid_l <= in_window(next_count, ReadLowFall - ValidTicks - 1, ReadLowFall - 1);
