@@ -39,6 +39,15 @@ Xdr rd ron ronb vdd vss dg_sh_drv
 Xtx rtop x xon xonb vdd vss dg_sh_tg
 Xtm rbot sbot ron ronb vdd vss dg_sh_tg
 Xto stop out ron ronb vdd vss dg_sh_tg
+
+* m-side charge cancellation
+* Node m floats, so the channel that the m-side gate draws from it as the read starts would
+* stay on it as an offset of about -13 mV. Half-size dummies on each plate, switched the other
+* way, give that charge back.
+XMDNR rbot ronb rbot vss sky130_fd_pr__nfet_01v8 W=1.25 L=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ half the m-side nfet, on the reset plate
+XMDNS sbot ronb sbot vss sky130_fd_pr__nfet_01v8 W=1.25 L=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ half the m-side nfet, on the signal plate
+XMDPR rbot ron rbot vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the m-side pfet, on the reset plate
+XMDPS sbot ron sbot vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the m-side pfet, on the signal plate
 .ends dg_sh_read
 
 .subckt dg_sh col x out vb s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls rx_h rd_h rx_l rd_l vdd vss

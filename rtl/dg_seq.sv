@@ -36,6 +36,7 @@ module dg_seq (
 
   // pulse lengths inside the steps
   localparam int TxTicks        = 5;
+  localparam int SecondTxTicks  = 7;
   localparam int FirstAzTicks   = 10;
   localparam int SecondAzTicks  = 10;
   localparam int ReadPairTicks  = 12;
@@ -55,7 +56,10 @@ module dg_seq (
   localparam int FirstTxRise  = HgSignalStep;
   localparam int FirstTxFall  = FirstTxRise + TxTicks;
   localparam int SecondTxRise = LgSignalStep + 1;
-  localparam int SecondTxFall = SecondTxRise + TxTicks;
+  // The second pulse moves what the HG clip left in the photodiode, up to about 480 ke-, and
+  // ends after 14 time constants of the photodiode model, so that under 1 e- stays behind
+  // for the next frame.
+  localparam int SecondTxFall = SecondTxRise + SecondTxTicks;
 
   // read phase
   localparam int FirstAzFall  = ReadStep + FirstAzTicks;
