@@ -5,7 +5,7 @@
 * supply and references through their source resistance
 Vvdd vdd_source 0 {vdd}
 Rvdd vdd_source vdd 1
-Vvref vref_source 0 1.2
+Vvref vref_source 0 1.3
 Rvref vref_source vref 100
 Vvb vb_source 0 0.35
 Rvb vb_source vb 100

@@ -39,7 +39,7 @@ Cinj inj inn 1
 * supply and references
 * Each copy takes them through its own source resistance, so that no copy loads another.
 Vdd vdd 0 {vdd}
-Vref_src vref_src 0 1.2
+Vref_src vref_src 0 1.3
 Vvb_src vb_src 0 0.35
 Vcol_src col_src 0 1.3
 Von on_src 0 {vdd}
