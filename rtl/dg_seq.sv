@@ -121,6 +121,8 @@ module dg_seq (
   endfunction
 
   // Advance the frame counter
+  // start_last resets high, so a start held high through a reset is not an edge. Only a start
+  // sampled low and then high on clock edges while reset_n is high launches a frame.
   assign launch = start && !start_last && !busy;
 
   always_comb begin
@@ -143,7 +145,7 @@ module dg_seq (
     if (!reset_n) begin
       busy       <= 1'b0;
       count      <= '0;
-      start_last <= 1'b0;
+      start_last <= 1'b1;
     end else begin
       busy       <= next_busy;
       count      <= next_count;
@@ -152,6 +154,8 @@ module dg_seq (
   end
 
   // Decode the next tick into registered outputs
+  // Reset clears valid_h and valid_l at once with the switches, so a read that reset cuts short
+  // ends with valid falling after reset_n has fallen. A receiver must not take that as a capture.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       rst     <= 1'b1;
