@@ -44,7 +44,7 @@ module dg_channel #(
 ) (
     input  logic       rst, hdr, tx,
     input  logic       s_lr, s_hr, s_hs, s_ls, b_lr, b_hr, b_hs, b_ls,
-    input  logic       az, rd_h, rd_l,
+    input  logic       az, rx_h, rd_h, rx_l, rd_l,
     input  logic [4:0] code,
     input  real        charge_e,
     output real        out
@@ -196,20 +196,26 @@ module dg_channel #(
   end
 
   // Hold each sample as its bottom plate opens
-  always @(negedge b_lr) if (s_lr) held_lr = column(sn_level);
-  always @(negedge b_hr) if (s_hr) held_hr = column(sn_level);
-  always @(negedge b_hs) if (s_hs) held_hs = column(sn_level);
-  always @(negedge b_ls) if (s_ls) held_ls = column(sn_level);
+  // A window while rst holds the column is a plate precharge, not a sample. Its effect on the
+  // later read is part of the fitted cross share, which stays a share of the difference that the
+  // other pair sampled.
+  always @(negedge b_lr) if (s_lr && !rst) held_lr = column(sn_level);
+  always @(negedge b_hr) if (s_hr && !rst) held_hr = column(sn_level);
+  always @(negedge b_hs) if (s_hs && !rst) held_hs = column(sn_level);
+  always @(negedge b_ls) if (s_ls && !rst) held_ls = column(sn_level);
 
   // Autozero and read
   always @(posedge az) out = output_zero;
 
-  always @(posedge rd_h)
-    if (!az) out = cds_read(held_hr, held_hs, held_lr - held_ls, cds_gain_high, cds_cross_high,
-                            cds_offset_high, noise_sample(noise_high));
+  // A pair is read once its x-side and m-side gates both conduct and autozero is released
+  always @(posedge rx_h or posedge rd_h)
+    if (rx_h && rd_h && !az)
+      out = cds_read(held_hr, held_hs, held_lr - held_ls, cds_gain_high, cds_cross_high,
+                     cds_offset_high, noise_sample(noise_high));
 
-  always @(posedge rd_l)
-    if (!az) out = cds_read(held_lr, held_ls, held_hr - held_hs, cds_gain_low, cds_cross_low,
-                            cds_offset_low, noise_sample(noise_low));
+  always @(posedge rx_l or posedge rd_l)
+    if (rx_l && rd_l && !az)
+      out = cds_read(held_lr, held_ls, held_hr - held_hs, cds_gain_low, cds_cross_low,
+                     cds_offset_low, noise_sample(noise_low));
 
 endmodule

@@ -12,7 +12,7 @@ module dg_channel_tb;
   logic       start = 1'b0;
   logic       rst, hdr, tx;
   logic       s_lr, s_hr, s_hs, s_ls, b_lr, b_hr, b_hs, b_ls;
-  logic       az, rd_h, rd_l, valid_h, valid_l;
+  logic       az, rx_h, rd_h, rx_l, rd_l, valid_h, valid_l;
   logic [4:0] code = 5'd16;
   real        charge_e = 0.0;
   real        out;
