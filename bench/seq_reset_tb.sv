@@ -5,25 +5,26 @@
 module seq_reset_tb;
 
   localparam real ClockPeriod = 100.0;
-  localparam int  OutputCount = 16;
+  localparam int  OutputCount = 18;
 
   logic clk = 1'b0;
   logic reset_n = 1'b1;
   logic start = 1'b0;
   logic rst, hdr, tx, s_lr, s_hr, s_hs, s_ls, b_lr, b_hr, b_hs, b_ls;
-  logic az, rd_h, rd_l, valid_h, valid_l;
+  logic az, rx_h, rd_h, rx_l, rd_l, valid_h, valid_l;
 
   dg_seq sequencer (
       .clk, .reset_n, .start, .rst, .hdr, .tx, .s_lr, .s_hr, .s_hs, .s_ls,
-      .b_lr, .b_hr, .b_hs, .b_ls, .az, .rd_h, .rd_l, .valid_h, .valid_l
+      .b_lr, .b_hr, .b_hs, .b_ls, .az, .rx_h, .rd_h, .rx_l, .rd_l, .valid_h, .valid_l
   );
 
   logic [OutputCount-1:0] outputs;
-  assign outputs = {valid_l, valid_h, rd_l, rd_h, az, b_ls, b_hs, b_hr, b_lr,
-                  s_ls, s_hs, s_hr, s_lr, tx, hdr, rst};
+  assign outputs = {valid_l, valid_h, rd_l, rx_l, rd_h, rx_h, az, b_ls, b_hs, b_hr, b_lr,
+                    s_ls, s_hs, s_hr, s_lr, tx, hdr, rst};
 
-  string output_names [OutputCount] = '{"rst", "hdr", "tx", "s_lr", "s_hr", "s_hs", "s_ls", "b_lr",
-                           "b_hr", "b_hs", "b_ls", "az", "rd_h", "rd_l", "valid_h", "valid_l"};
+  string output_names [OutputCount] = '{"rst", "hdr", "tx", "s_lr", "s_hr", "s_hs", "s_ls",
+                                        "b_lr", "b_hr", "b_hs", "b_ls", "az", "rx_h", "rd_h",
+                                        "rx_l", "rd_l", "valid_h", "valid_l"};
 
   function automatic int unknown_count(input string when);
     int count;
