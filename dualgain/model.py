@@ -15,10 +15,10 @@ ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
 CODE = 16
 CODES = 32
-PACKETS = (0, 0, 10000)
+PACKETS = (0, 0, 10000, 25000)
 LOW_STEP = 0.5
 CYCLE_START = 0.2e-6
-CYCLE = 7.5e-6
+CYCLE = 9.0e-6
 FOLLOWER_MARGIN = 0.01
 PARAMETER_FILE = "dg_channel_parameters.svh"
 PARAMETER_TABLE = "model_parameters.txt"
@@ -26,11 +26,18 @@ SOURCES = ("model/dg_channel_tb.sv", "model/dg_channel.sv", "rtl/dg_seq.sv")
 RECORD_COLUMNS = ("frame", "code", "charge_e", "x0_high_v", "out_high_v", "x0_low_v", "out_low_v",
                   "expected_high_v", "expected_low_v")
 
-# Sample windows of one cycle of the subtraction deck, start and end in us, as the sequencer
-# gives them: the bottom plate opens one tick before the top plate.
-WINDOWS = {"lr": (0.0, 0.7), "hr": (0.9, 1.6), "hs": (1.8, 2.5), "ls": (2.7, 3.4)}
-AZ_LOW = ((3.6, 5.0), (6.0, 7.4))
-READ = {"rd_h": (3.7, 4.9), "rd_l": (6.1, 7.3)}
+# Windows of one cycle of the subtraction deck, start and end in us, in the order of the
+# sequencer. Every plate is precharged with SN at its reset level, the four pairs sample, SN
+# returns to its reset level as rst would, and the HG plates are precharged again between the
+# reads. Bottom plates open one tick before top plates, and the x-side gate of a pair closes
+# one tick before autozero opens.
+PRECHARGE = (0.0, 0.6)
+WINDOWS = {"lr": (1.0, 1.7), "hr": (1.9, 2.6), "hs": (2.8, 3.5), "ls": (3.7, 4.4)}
+RESET_MOVE = 4.6
+AZ_LOW = ((5.1, 6.5), (7.5, 8.9))
+READ = {"rx_h": (5.0, 6.4), "rd_h": (5.2, 6.4), "rx_l": (7.4, 8.8), "rd_l": (7.6, 8.8)}
+HIGH_PRECHARGE = (6.5, 7.1)
+TOP_LAG = 0.1
 EDGE = 1.5e-9
 
 # The subtraction deck runs with a 20 ns step limit, not the frames' 2 ns. Its gains agreed
@@ -86,11 +93,13 @@ def follower_fit(rows, low, high):
             "follower_gain": float(gain), "follower_curvature": float(curvature)}, residual
 
 
-def cycle_levels(low, high, high_step, low_step):
-    """Return the SN level of each sample in three cycles: no signal, an HG step, an LG step."""
+def cycle_levels(low, high, high_step, low_step, cross_step):
+    """Return the SN level of each sample in four cycles: no signal, an HG step, an LG step
+    and a second HG step, at which the LG read's cross share is taken."""
     return [{"lr": low, "hr": high, "hs": high, "ls": low},
             {"lr": low, "hr": high, "hs": high - high_step, "ls": low},
-            {"lr": low, "hr": high, "hs": high, "ls": low - low_step}]
+            {"lr": low, "hr": high, "hs": high, "ls": low - low_step},
+            {"lr": low, "hr": high, "hs": high - cross_step, "ls": low}]
 
 
 def pwl(points):
@@ -107,25 +116,38 @@ def window_source(name, windows, high, start_high=False):
     return [f"V{name} {name}_source 0 {pwl(points)}", f"R{name} {name}_source {name} 1k"]
 
 
+def cycle_windows():
+    """Return the closed windows of every plate and read control in one cycle, in us."""
+    windows = {}
+    for pair, (begin, end) in WINDOWS.items():
+        windows[f"b_{pair}"] = [PRECHARGE, (begin, end)]
+        windows[f"s_{pair}"] = [(PRECHARGE[0], PRECHARGE[1] + TOP_LAG), (begin, end + TOP_LAG)]
+    for pair in ("hr", "hs"):
+        windows[f"b_{pair}"].append(HIGH_PRECHARGE)
+        windows[f"s_{pair}"].append((HIGH_PRECHARGE[0], HIGH_PRECHARGE[1] + TOP_LAG))
+    windows.update({name: [window] for name, window in READ.items()})
+    return windows
+
+
 def cds_stimulus(levels, vdd):
-    """Return the sources of the subtraction deck for a list of cycles of SN levels."""
+    """Return the sources of the subtraction deck for a list of cycles of SN levels.
+
+    SN sits at vdd, its level while rst is asserted, for the precharges and the reads."""
     lines = []
     starts = [CYCLE_START + number * CYCLE for number in range(len(levels))]
-    for pair, (begin, end) in WINDOWS.items():
-        lines += window_source(f"b_{pair}", [(t + begin * 1e-6, t + end * 1e-6) for t in starts], vdd)
-        lines += window_source(f"s_{pair}", [(t + begin * 1e-6, t + (end + 0.1) * 1e-6) for t in starts], vdd)
+    for name, windows in cycle_windows().items():
+        lines += window_source(name, [(t + begin * 1e-6, t + end * 1e-6) for t in starts
+                                      for begin, end in windows], vdd)
     lines += window_source("az", [(t + begin * 1e-6, t + end * 1e-6) for t in starts
                                   for begin, end in AZ_LOW], vdd, start_high=True)
-    for name, (begin, end) in READ.items():
-        lines += window_source(name, [(t + begin * 1e-6, t + end * 1e-6) for t in starts], vdd)
 
     # Move SN between samples, while no pair tracks
-    points = [(0.0, levels[0]["lr"])]
+    points = [(0.0, vdd)]
     for start, cycle in zip(starts, levels):
-        for pair, (begin, _) in WINDOWS.items():
-            moment = start + (begin - 0.05) * 1e-6
-            if moment > 0:
-                points += [(moment, points[-1][1]), (moment + 10e-9, cycle[pair])]
+        moves = [(begin - 0.05, cycle[pair]) for pair, (begin, _) in WINDOWS.items()]
+        for moment, level in moves + [(RESET_MOVE, vdd)]:
+            moment = start + moment * 1e-6
+            points += [(moment, points[-1][1]), (moment + 10e-9, level)]
     lines.append(f"Vsn sn_source 0 {pwl(points)}")
     return lines
 
@@ -139,7 +161,8 @@ def cds_measures(cycles):
             lines.append(f"meas tran col_{pair}{number + 1} find v(xdut.col) at={start + end * 1e-6 - 5e-9:.6g}")
         for read, (begin, _) in zip(("h", "l"), AZ_LOW):
             lines.append(f"meas tran x0{read}{number + 1} find v(out) at={start + begin * 1e-6 - 5e-9:.6g}")
-        for read, (_, end) in zip(("h", "l"), READ.values()):
+        for read in ("h", "l"):
+            end = READ[f"rd_{read}"][1]
             lines.append(f"meas tran out{read}{number + 1} find v(out) at={start + (end - 0.05) * 1e-6:.6g}")
     return lines
 
@@ -267,6 +290,21 @@ def read_records(path):
     return records
 
 
+def gains(packets, high, low):
+    """Return the HG and LG slopes of a run of PACKETS, in V/e-.
+
+    The HG slope is taken between the second and third frames and the LG slope between the
+    second and fourth, all below the HG clip, so that offsets cancel."""
+    if not len(packets) == len(high) == len(low) == len(PACKETS):
+        raise fit.FitError(f"{len(packets)} packets, {len(high)} HG and {len(low)} LG signals, "
+                           f"not {len(PACKETS)} of each")
+    high_gain = fit.slope(packets[1], high[1], packets[2], high[2])
+    low_gain = fit.slope(packets[1], low[1], packets[3], low[3])
+    if not high_gain > 0 or not low_gain > 0:
+        raise fit.FitError(f"gains {high_gain:g} (HG) and {low_gain:g} (LG) V/e- are not positive")
+    return high_gain, low_gain
+
+
 def high_signals(records):
     return [record["x0_high_v"] - record["out_high_v"] for record in records]
 
@@ -321,6 +359,38 @@ def block_deck(header, netlist, bench, lines=()):
                       spice.inline(spice.ROOT / bench), *lines, ".end"])
 
 
+def subtraction_terms(value, cycles=4):
+    """Return the gains, cross shares and offsets of both read pairs and X0 from the measures.
+
+    The HG read is fitted over the first three cycles. The LG read is fitted over the first,
+    the third and the fourth, so its cross share is taken at the larger HG step."""
+    kinds = ("col_lr", "col_hr", "col_hs", "col_ls", "x0h", "x0l", "outh", "outl")
+    missing = [f"{kind}{number}" for number in range(1, cycles + 1) for kind in kinds
+               if f"{kind}{number}" not in value]
+    if missing:
+        raise fit.FitError(f"subtraction measures missing: {', '.join(missing)}")
+
+    def pick(kind, numbers):
+        return [value[f"{kind}{number}"] for number in numbers]
+
+    def differences(numbers):
+        high = [r - s for r, s in zip(pick("col_hr", numbers), pick("col_hs", numbers))]
+        low = [r - s for r, s in zip(pick("col_lr", numbers), pick("col_ls", numbers))]
+        return high, low
+
+    high_cycles, low_cycles = (1, 2, 3), (1, 3, 4)
+    high, low = differences(high_cycles)
+    gain_high, cross_high, offset_high = cds_terms(pick("x0h", high_cycles), pick("outh", high_cycles),
+                                                   high, low)
+    high, low = differences(low_cycles)
+    gain_low, cross_low, offset_low = cds_terms(pick("x0l", low_cycles), pick("outl", low_cycles),
+                                                low, high)
+    zero = value["x0h1"]
+    return {"output_zero": zero, "cds_gain_high": gain_high, "cds_gain_low": gain_low,
+            "cds_offset_high": offset_high, "cds_offset_low": offset_low + value["x0l1"] - zero,
+            "cds_cross_high": cross_high, "cds_cross_low": cross_low}
+
+
 def subtraction(header, netlist, low, high, steps, vdd, folder):
     """Return the gains, cross shares and offsets of both read pairs and X0."""
     levels = cycle_levels(low, high, *steps)
@@ -331,16 +401,7 @@ def subtraction(header, netlist, low, high, steps, vdd, folder):
                     folder, "model_cds")
     names = [f"{kind}{number}" for number in cycles
              for kind in ("col_lr", "col_hr", "col_hs", "col_ls", "x0h", "x0l", "outh", "outl")]
-    value = spice.values(log, names)
-    pick = lambda kind: [value[f"{kind}{number}"] for number in cycles]
-    high_difference = [r - s for r, s in zip(pick("col_hr"), pick("col_hs"))]
-    low_difference = [r - s for r, s in zip(pick("col_lr"), pick("col_ls"))]
-    gain_high, cross_high, offset_high = cds_terms(pick("x0h"), pick("outh"), high_difference, low_difference)
-    gain_low, cross_low, offset_low = cds_terms(pick("x0l"), pick("outl"), low_difference, high_difference)
-    zero = value["x0h1"]
-    return {"output_zero": zero, "cds_gain_high": gain_high, "cds_gain_low": gain_low,
-            "cds_offset_high": offset_high, "cds_offset_low": offset_low + value["x0l1"] - zero,
-            "cds_cross_high": cross_high, "cds_cross_low": cross_low}
+    return subtraction_terms(spice.values(log, names), len(levels))
 
 
 def main():
@@ -380,24 +441,25 @@ def main():
               f"{residual * 1e3:.2f} mV; out from {clip['out_min_v']:.3f} to {clip['out_max_v']:.3f} V",
               flush=True)
 
-        # sampling and subtraction, an HG step of the larger packet and a large LG step
-        steps = (PACKETS[-1] * ELECTRON / node["c_sn"], LOW_STEP)
+        # sampling and subtraction: HG steps of the packets that the HG and LG slopes end at, and
+        # a large LG step
+        steps = (PACKETS[2] * ELECTRON / node["c_sn"], LOW_STEP, PACKETS[3] * ELECTRON / node["c_sn"])
         cds = subtraction(header, netlist, node["sn_low_v"], node["sn_high_v"], steps, vdd, folder)
         print(f"X0 {cds['output_zero']:.4f} V, gains {cds['cds_gain_high']:.4f} HG and "
               f"{cds['cds_gain_low']:.4f} LG, cross shares {cds['cds_cross_high'] * 100:.3f} and "
               f"{cds['cds_cross_low'] * 100:.3f} %, offsets {cds['cds_offset_high'] * 1e3:.2f} and "
               f"{cds['cds_offset_low'] * 1e3:.2f} mV", flush=True)
 
-        # transistors, a warm-up dark frame and then the two packets of the HG slope
+        # transistors, a warm-up dark frame and then the packets of the HG and LG slopes
         log = spice.run(frame.deck(header, netlist, PACKETS, CODE, noise.sn_measures(len(PACKETS)),
                                    title="dualgain model comparison frames"), folder, "model_frames")
-        high, _ = frame.signals(log, len(PACKETS))
-        transistor_gain = fit.slope(PACKETS[1], high[1], PACKETS[2], high[2])
+        high, low = frame.signals(log, len(PACKETS))
+        transistor_gain, transistor_low_gain = gains(PACKETS, high, low)
         level = spice.values(log, ["snr2", "sns2", "snr3", "sns3"])
         moved = noise.moved_electrons(level["snr2"] - level["sns2"], level["snr3"] - level["sns3"],
                                       PACKETS[2] - PACKETS[1])
-        print(f"transistor HG gain {transistor_gain * 1e6:.3f} uV/e-, charge moved on SN in the "
-              f"dark frame {moved:.1f} e-", flush=True)
+        print(f"transistor gains {transistor_gain * 1e6:.3f} (HG) and {transistor_low_gain * 1e6:.4f} "
+              f"(LG) uV/e-, charge moved on SN in the dark frame {moved:.1f} e-", flush=True)
 
         # noise terms at the SN level of the dark frame
         sn_level = level["snr2"]
@@ -433,11 +495,11 @@ def main():
         write_parameters(parameters, folder)
         binary = compile_model(folder, folder)
         records = run_model(binary, [(CODE, charge) for charge in PACKETS], folder, "model_gain")
-        signals = high_signals(records)
-        model_gain = fit.slope(PACKETS[1], signals[1], PACKETS[2], signals[2])
+        model_gain, model_low_gain = gains(PACKETS, high_signals(records), low_signals(records))
         full = model_full_scale(binary, folder)
         noise_e = parameters["noise_high"] / model_gain
         error = error_pct(model_gain, transistor_gain)
+        low_error = error_pct(model_low_gain, transistor_low_gain)
         range_db = dynamic_range_db(full, noise_e)
     except (spice.SimulationError, fit.FitError, OSError) as failure:
         print(f"model testbench failed: {failure}", file=sys.stderr)
@@ -449,9 +511,12 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"model_gain_uv = {model_gain * 1e6:.4f}")
     print(f"transistor_gain_uv = {transistor_gain * 1e6:.4f}")
+    print(f"model_lg_gain_uv = {model_low_gain * 1e6:.5f}")
+    print(f"transistor_lg_gain_uv = {transistor_low_gain * 1e6:.5f}")
     print(f"full_scale_ke = {full / 1e3:.2f}")
     print(f"hg_noise_e = {noise_e:.2f}")
     print(f"cg_err_pct = {error:.3f}")
+    print(f"lg_cg_err_pct = {low_error:.3f}")
     print(f"dr_db = {range_db:.2f}")
     return 0
 

@@ -125,11 +125,14 @@ def spectrum(header, netlist, phase, folder, sn_level):
 
 
 def sn_measures(frames):
-    """Return meas lines for SN at the end of the HG reset and HG signal samples of each frame."""
+    """Return meas lines for SN at the end of the HG reset and HG signal samples of each frame.
+
+    s_hr and s_hs open three times a frame (frame precharge, sample, HG precharge), so the
+    sample is the second opening of each frame."""
     lines = []
     for number in range(1, frames + 1):
-        lines += [f"meas tran snr{number} find v(sn) when v(s_hr)=0.9 fall={number}",
-                  f"meas tran sns{number} find v(sn) when v(s_hs)=0.9 fall={number}"]
+        lines += [f"meas tran snr{number} find v(sn) when v(s_hr)=0.9 fall={3 * number - 1}",
+                  f"meas tran sns{number} find v(sn) when v(s_hs)=0.9 fall={3 * number - 1}"]
     return lines
 
 

@@ -27,18 +27,18 @@ module dg_channel #(
 
     // sampling and subtraction
     parameter real output_zero     = 1.2,
-    parameter real cds_gain_high   = 0.995,
-    parameter real cds_gain_low    = 0.997,
-    parameter real cds_offset_high = 0.026,
-    parameter real cds_offset_low  = 0.0014,
-    parameter real cds_cross_high  = 0.0027,
-    parameter real cds_cross_low   = 0.0072,
+    parameter real cds_gain_high   = 1.006,
+    parameter real cds_gain_low    = 1.004,
+    parameter real cds_offset_high = -0.0132,
+    parameter real cds_offset_low  = -0.0136,
+    parameter real cds_cross_high  = 0.00033,
+    parameter real cds_cross_low   = -0.00137,
     parameter real out_min         = 0.0,
     parameter real out_max         = 1.78,
 
     // read noise at out, volts rms, added only when add_noise is set
-    parameter real noise_high = 396.0e-6,
-    parameter real noise_low  = 384.0e-6,
+    parameter real noise_high = 399.0e-6,
+    parameter real noise_low  = 387.0e-6,
     parameter int  add_noise  = 0,
     parameter int  noise_seed = 1
 ) (

@@ -168,7 +168,9 @@ def test_moved_electrons_needs_a_falling_sn():
         noise.moved_electrons(0.3, 0.1, 10000)
 
 
-def test_sn_measures_use_each_frame_edge():
+def test_sn_measures_use_each_frame_sample_edge():
     lines = noise.sn_measures(2)
-    assert "meas tran snr2 find v(sn) when v(s_hr)=0.9 fall=2" in lines
-    assert "meas tran sns1 find v(sn) when v(s_hs)=0.9 fall=1" in lines
+    assert "meas tran snr1 find v(sn) when v(s_hr)=0.9 fall=2" in lines
+    assert "meas tran snr2 find v(sn) when v(s_hr)=0.9 fall=5" in lines
+    assert "meas tran sns1 find v(sn) when v(s_hs)=0.9 fall=2" in lines
+    assert "meas tran sns2 find v(sn) when v(s_hs)=0.9 fall=5" in lines

@@ -65,12 +65,62 @@ def test_subtraction_terms():
         model.cds_terms([1.2] * 2, out[:2], own[:2], other[:2])
 
 
+def subtraction_measures(cross_low):
+    """Measures of four deck cycles for a read with gains 1.004 (HG) and 1.002 (LG), offsets of
+    -13 and -14 mV, an HG cross share of 0.03 % and an LG cross share cross_low(d_HG)."""
+    levels = model.cycle_levels(1.22, 1.14, 0.25, 0.5, 0.6)
+    value = {}
+    for number, cycle in enumerate(levels, 1):
+        high = cycle["hr"] - cycle["hs"]
+        low = cycle["lr"] - cycle["ls"]
+        value.update({f"col_{pair}{number}": level for pair, level in cycle.items()})
+        value.update({f"x0h{number}": 1.2, f"x0l{number}": 1.2,
+                      f"outh{number}": 1.2 - 1.004 * high + 0.0003 * low - 0.013,
+                      f"outl{number}": 1.2 - 1.002 * low + cross_low(high) * high - 0.014})
+    return value
+
+
+def test_subtraction_terms_take_each_read_from_its_cycles():
+    terms = model.subtraction_terms(subtraction_measures(lambda high: -0.002))
+    assert terms["cds_gain_high"] == pytest.approx(1.004)
+    assert terms["cds_gain_low"] == pytest.approx(1.002)
+    assert terms["cds_cross_high"] == pytest.approx(0.0003)
+    assert terms["cds_cross_low"] == pytest.approx(-0.002)
+    assert terms["cds_offset_high"] == pytest.approx(-0.013)
+    assert terms["cds_offset_low"] == pytest.approx(-0.014)
+
+    # a share that shrinks with the step is taken at the larger step of the fourth cycle
+    terms = model.subtraction_terms(subtraction_measures(lambda high: -0.003 if high < 0.5 else -0.001))
+    assert terms["cds_cross_low"] == pytest.approx(-0.001)
+    assert terms["cds_gain_high"] == pytest.approx(1.004)
+
+    value = subtraction_measures(lambda high: -0.002)
+    del value["outl4"]
+    with pytest.raises(fit.FitError, match="outl4"):
+        model.subtraction_terms(value)
+
+
 def test_records_and_the_gain_slope():
     records = model.read_records(CASES / "model_records.txt")
     assert [record["charge_e"] for record in records] == [0.0, 0.0, 10000.0]
     signals = model.high_signals(records)
     gain = fit.slope(0.0, signals[1], 10000.0, signals[2])
     assert gain == pytest.approx(24.26e-6)
+
+
+def test_gains_take_each_slope_from_its_own_frames():
+    packets = (0, 0, 10000, 25000)
+    high = [0.0005, 0.0002, 0.0002 + 10000 * 24e-6, 0.95]
+    low = [0.0009, 0.0003, 0.0003 + 10000 * 1.25e-6, 0.0003 + 25000 * 1.2e-6]
+    high_gain, low_gain = model.gains(packets, high, low)
+    assert high_gain == pytest.approx(24e-6)
+    assert low_gain == pytest.approx(1.2e-6)
+
+    # a gain that falls with light, or a frame short, is an error
+    with pytest.raises(fit.FitError, match="not positive"):
+        model.gains(packets, high, [-value for value in low])
+    with pytest.raises(fit.FitError, match="not 4"):
+        model.gains(packets[:3], high[:3], low[:3])
 
 
 def test_garbled_record_raises():
@@ -126,16 +176,71 @@ def test_photodiode_terms_come_from_its_model():
     assert stop == pytest.approx(0.8)
 
 
-def test_stimulus_keeps_sn_still_while_a_pair_tracks():
-    lines = model.cds_stimulus(model.cycle_levels(1.82, 1.74, 0.25, 0.5), 1.8)
+def sn_points(levels, vdd):
+    lines = model.cds_stimulus(levels, vdd)
     source = next(line for line in lines if line.startswith("Vsn "))
     values = [float(field) for field in source[source.index("(") + 1:-1].split()]
-    moments = values[0::2]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def sn_at(points, moment):
+    level = points[0][1]
+    for time, value in points:
+        if time <= moment:
+            level = value
+    return level
+
+
+def test_stimulus_keeps_sn_still_while_a_plate_tracks():
+    levels = model.cycle_levels(1.82, 1.74, 0.25, 0.5, 0.6)
+    points = sn_points(levels, 1.8)
+    moments = [time for time, _ in points]
     assert all(b >= a for a, b in zip(moments, moments[1:]))
-    for start in (model.CYCLE_START + number * model.CYCLE for number in range(3)):
-        for begin, end in model.WINDOWS.values():
-            inside = [t for t in moments if start + begin * 1e-6 <= t <= start + (end + 0.1) * 1e-6]
-            assert not inside
+    plates = {name: windows for name, windows in model.cycle_windows().items() if name.startswith("s_")}
+    assert len(plates) == 4
+    for start in (model.CYCLE_START + number * model.CYCLE for number in range(4)):
+        for windows in plates.values():
+            for begin, end in windows:
+                inside = [t for t in moments if start + begin * 1e-6 <= t <= start + end * 1e-6]
+                assert not inside
+
+
+def test_stimulus_holds_sn_at_its_reset_level_for_precharges_and_reads():
+    levels = model.cycle_levels(1.82, 1.74, 0.25, 0.5, 0.6)
+    points = sn_points(levels, 1.8)
+    for number, cycle in enumerate(levels):
+        start = model.CYCLE_START + number * model.CYCLE
+        for pair, (begin, end) in model.WINDOWS.items():
+            assert sn_at(points, start + 0.5 * (begin + end) * 1e-6) == pytest.approx(cycle[pair])
+        for moment in (model.PRECHARGE[0] + 0.05, model.RESET_MOVE + 0.05, model.READ["rd_h"][0],
+                       model.HIGH_PRECHARGE[0] + 0.05, model.READ["rd_l"][1] - 0.05):
+            assert sn_at(points, start + moment * 1e-6) == pytest.approx(1.8)
+
+
+def test_cycle_windows_follow_the_sequencer():
+    windows = model.cycle_windows()
+
+    # bottom plates open one tick before their top plates, in every window
+    for pair in model.WINDOWS:
+        bottoms, tops = windows[f"b_{pair}"], windows[f"s_{pair}"]
+        assert len(bottoms) == len(tops) == (3 if pair in ("hr", "hs") else 2)
+        for (b_begin, b_end), (s_begin, s_end) in zip(bottoms, tops):
+            assert s_begin == pytest.approx(b_begin)
+            assert s_end - b_end == pytest.approx(0.1)
+
+    # the x-side gate closes one tick before autozero opens, the m-side gate one tick after
+    for read, (az_begin, az_end) in zip(("h", "l"), model.AZ_LOW):
+        x_begin, x_end = windows[f"rx_{read}"][0]
+        m_begin, m_end = windows[f"rd_{read}"][0]
+        assert az_begin - x_begin == pytest.approx(0.1)
+        assert m_begin - az_begin == pytest.approx(0.1)
+        assert x_end == pytest.approx(m_end)
+        assert az_end - m_end == pytest.approx(0.1)
+
+    # the HG precharge falls between the HG read and the LG read
+    for pair in ("hr", "hs"):
+        begin, end = windows[f"s_{pair}"][2]
+        assert begin >= model.READ["rd_h"][1] and end <= model.READ["rx_l"][0]
 
 
 def test_main_outside_signoff_fails_clearly():

@@ -6,16 +6,20 @@ outputs, the trim code and the packet of each frame, and gives the CDS output. S
 the packet on C_SN. Each tx pulse moves charge until SN reaches the stop level with tx high,
 and the rest waits in the photodiode for the next pulse. While hdr is asserted, SN and the HDR
 capacitor C_HDR(code) are one node. Each hold capacitor keeps the column level that the
-follower gives as its bottom plate opens, and each read gives
+follower gives as its bottom plate opens. A plate window while rst is asserted is a precharge
+and holds nothing. A pair is read once its x-side gate (rx_h or rx_l) and its other gates
+(rd_h or rd_l) conduct with az released, and each read gives
 
     Vout = X0 - g (V_R - V_S) + c (V_R' - V_S') + e
 
-within the output's levels, where the primed pair is the other read pair. The cross share c is
-not in the ideal subtraction. It is there because a held pair is disturbed while the other
-pair samples, which the subtraction deck shows as a step on one pair that moves the other
-pair's read. The HG signal is about 19 times the LG signal below the HG knee, so the LG read
-of a small packet carries about 14 % of its own size from the HG pair at tt, where c is
-0.72 %.
+within the output's levels, where the primed pair is the other read pair and its difference
+is the one it sampled in the same frame. The cross share c is not in the ideal subtraction. It
+is there because a held pair is disturbed while the other pair samples, which the subtraction
+deck shows as a step on one pair that moves the other pair's read. The HG plates are
+precharged between the two reads, so the LG read's share of the HG pair is small, -0.137 % at
+tt against 0.72 % before the precharge. The HG signal is about 19 times the LG signal below
+the HG knee, so the LG read of a small packet still carries about 2.6 % of its own size from
+the HG pair.
 
 The packet is taken from ``charge_e`` when rst is released, and charge left from an earlier
 frame is dropped. ``expected_high(charge)`` and ``expected_low(charge)`` return the output of
@@ -53,8 +57,11 @@ are schematic. Nothing is kept between runs.
      - DC sweep of x on the amplifier in open loop
      - ``model_dc``
    * - ``output_zero``, ``cds_gain_*``, ``cds_cross_*``, ``cds_offset_*``
-     - whole channel with SN driven through 1 kohm, three cycles of the sequencer's sample and
-       read timing: no signal, an HG step of 10 ke-, an LG step of 0.5 V
+     - whole channel with SN driven through 1 kohm, four cycles of the sequencer's precharge,
+       sample and read timing: no signal, an HG step of 10 ke-, an LG step of 0.5 V and an HG
+       step of 25 ke-. SN sits at vdd, as rst holds it, for the precharges and the reads. The
+       HG read is fitted over the first three cycles and the LG read over the first, third and
+       fourth, so that each cross share is taken where its gain is judged.
      - ``model_cds``
    * - ``noise_high``, ``noise_low``
      - the parts of the noise estimate (``dualgain.noise``) in the state of the comparison
@@ -75,28 +82,30 @@ estimate. Both are estimates from ``.noise`` and kT/C, not a periodic noise anal
 Comparison with the transistors
 -------------------------------
 
-The transistors' HG conversion gain is the slope between frames of 0 and 10 ke- at code 16,
-after one dark frame that is discarded. The model runs the same three frames in Icarus with
+The transistors run four frames at code 16 (0, 0, 10 and 25 ke-), the first a dark frame that
+is discarded. Their HG conversion gain is the slope between the frames of 0 and 10 ke-, and
+their LG conversion gain the slope between the frames of 0 and 25 ke-, both below the HG clip
+so that the offsets cancel. The model runs the same four frames in Icarus with
 ``rtl/dg_seq.sv`` driving it (``model/dg_channel_tb.sv``). The testbench prints
-``cg_err_pct`` (the magnitude of the model's gain over the transistors' less one, in %) and
-``dr_db``, which is the model's LG full scale at code 0 over its HG read noise. The full scale
-is the smallest packet beyond which the LG output no longer moves, found to 0.5 ke- by two
-sweeps.
+``cg_err_pct`` and ``lg_cg_err_pct`` (the magnitude of the model's HG or LG gain over the
+transistors' less one, in %) and ``dr_db``, which is the model's LG full scale at code 0 over
+its HG read noise. The full scale is the smallest packet beyond which the LG output no longer
+moves, found to 0.5 ke- by two sweeps.
 
-The table gives the runs of ``signoff sim`` at each corner, with the drawn core extracted.
-The seconds are wall time. The tt run had the machine nearly to itself, while the ss and ff
-runs each had another simulation beside them on a shared machine.
+The table gives the run of ``signoff sim`` at tt, with the drawn core extracted. The seconds
+are wall time on a shared machine. The ss and ff corners have not been run since the precharge
+and the x-side gates were added.
 
-====== ========== ============ ========= ============= =========== ======== =======
-Corner Model gain Transistors  Error     LG full scale HG noise    DR       Time
-====== ========== ============ ========= ============= =========== ======== =======
-tt     24.450     24.442 uV/e- 0.032 %   669.5 ke-     16.18 e-    92.33 dB 246 s
-ss     21.208     21.364 uV/e- 0.732 %   714.5 ke-     15.85 e-    93.08 dB 264 s
-ff     27.710     27.761 uV/e- 0.183 %   619.0 ke-     17.92 e-    90.77 dB 356 s
-====== ========== ============ ========= ============= =========== ======== =======
+====== ============== ============== ========= ============= =========== ======== =======
+Corner HG gain        LG gain        Error     LG full scale HG noise    DR       Time
+====== ============== ============== ========= ============= =========== ======== =======
+tt     24.718 against 1.3264 against 0.037 %   669.0 ke-     16.14 e-    92.35 dB 341 s
+       24.709 uV/e-   1.3037 uV/e-   1.742 %
+====== ============== ============== ========= ============= =========== ======== =======
 
-At tt the three comparison frames took 174 s, the block decks 57 s, and the noise decks
-and the model 10 s.
+The two errors in the table are ``cg_err_pct`` and ``lg_cg_err_pct``. Note that the
+transistors' LG signal is not a straight line below the HG clip. Its slope is 1.320 uV/e-
+from 0 to 10 ke- and 1.293 uV/e- from 10 to 25 ke-, while the model's is 1.326 uV/e- on both.
 
 Note that ``dr_db`` takes the LG full scale at the corner's own supply, while the
 ``lg_full_scale`` row holds the transistors to 1.71 V.
@@ -133,21 +142,21 @@ It writes these files to ``build/model/``, each with a ``#`` line naming its col
      - ``name value``
 
 The results below come from the model testbench's run at tt (``signoff sim
-signoff/dualgain.toml model --corner tt --out build/signoff``), with the core extracted.
+signoff/dualgain.toml model --corner tt``), with the core extracted.
 
 =========================================== =====================
 Record                                      Result at tt
 =========================================== =====================
 LG output stops moving (code 16)            793.2 ke-
 HG knee (slope below 10 % of its start)     41.25 ke-
-Ratio at code 0, 16 and 31                  18.35, 22.09, 25.75
-Random run, HG spread against its noise     402 uV against 396 uV
-Random run, LG spread against its noise     370 uV against 384 uV
+Ratio at code 0, 16 and 31                  15.91, 18.64, 21.17
+Random run, HG spread against its noise     406 uV against 399 uV
+Random run, LG spread against its noise     373 uV against 387 uV
 =========================================== =====================
 
-The datasheet gives a ratio of 21.155 at code 16 from the same fields on the transistors at
-tt (trim run of the CI run of commit cf4211e), so the model reads about 4 % high there.
-Without the cross share the same parameters would give 19.05, about 10 % low.
+The ratio at code 16 fell from 22.09 to 18.64 when the HG precharge took most of the HG pair
+out of the LG read. The transistors' comparison frames of the same run give 18.95 (24.709 over
+1.3037 uV/e-), so a ratio of 20 now needs a higher code than before.
 
 Planted fault
 -------------
