@@ -82,10 +82,14 @@ The channel (``cells/dg_channel.sp``) has the following pins.
      - input
      - 1.8 V logic
      - Amplifier autozero, active high.
+   * - rx_h, rx_l
+     - input
+     - 1.8 V logic
+     - x-side read gate of the HG pair and of the LG pair, closed while high.
    * - rd_h, rd_l
      - input
      - 1.8 V logic
-     - Read switches of the HG pair and of the LG pair.
+     - m-side and out-side read gates of the HG pair and of the LG pair, closed while high.
    * - t0 to t4
      - input
      - 1.8 V logic
@@ -118,11 +122,12 @@ photodiode's transfer gate.
    * - reset_n
      - input
      - 1.8 V logic
-     - Asynchronous reset into idle, active low.
+     - Asynchronous reset into idle, active low. It also clears valid_h and valid_l.
    * - start
      - input
      - 1.8 V logic
-     - A rising edge starts a frame while the sequencer is idle.
+     - Sampled on the clock. A change from low to high, both seen while reset_n is high, starts
+       a frame while the sequencer is idle.
    * - tx
      - output
      - 1.8 V logic
@@ -130,7 +135,7 @@ photodiode's transfer gate.
    * - valid_h, valid_l
      - output
      - 1.8 V logic
-     - HG and LG result settled. Sample ``out`` on the falling edge.
+     - HG and LG result settled. Sample ``out`` on a falling edge while reset_n is high.
 
 Sequence and timing
 -------------------
@@ -148,7 +153,7 @@ the rising edge of ``start``.
      - Sample
    * - 1
      - 0 to 10
-     - rst and hdr asserted, so SN and HDR reset to vdd
+     - rst and hdr asserted, so SN and HDR reset to vdd, and every plate precharged to the column
      -
    * - 2
      - 10 to 20
@@ -168,15 +173,26 @@ the rising edge of ``start``.
      - LG signal on C_LS
    * - 6
      - 63 to 113
-     - rst asserted, then az, rd_h, az, rd_l
+     - rst asserted, then the HG read, the HG plates precharged, the LG read
      - HG read (valid_h), LG read (valid_l)
 
 Every bottom-plate switch opens one tick before its top-plate switch, so the charge injected
 as the capacitor is isolated does not depend on the signal. The two signal samples track the
-column through their transfer pulse. The second autozero lasts 1.0 us, because an HG read
-beyond the HG range clips and the amplifier must recover before the LG read. In idle and
-while ``reset_n`` is low, rst, hdr and az are asserted and every other output is low. A start
-edge during a frame is ignored.
+column through their transfer pulse. Every plate is precharged to the column's reset level at
+the start of the frame, and the HG plates again between the two reads, so no frame or read
+carries charge from the one before. For each read, the pair's x-side gate (rx_h or rx_l)
+closes one tick before az is released and its other gates (rd_h or rd_l) one tick after. The
+second autozero lasts 1.0 us, because an HG read beyond the HG range clips and the amplifier
+must recover before the LG read. In idle, rst, hdr and az are asserted and every other output
+is low. A start edge during a frame is ignored.
+
+Reset acts at once, with the clock running or stopped. While ``reset_n`` is low every output
+holds its idle level and a frame in progress is abandoned. valid_h and valid_l are cleared with
+the switches, so a read that reset cuts short ends with valid falling after ``reset_n`` has
+fallen. That edge carries no result. Capture ``out`` only on a falling edge of valid while
+``reset_n`` is high, for example by resetting your receiver with the same ``reset_n``. A start
+that is held high through a reset launches no frame. Take ``start`` low for at least one clock
+edge after ``reset_n`` rises, then raise it to start a frame.
 
 .. include:: datasheet_timing.rst
 
@@ -197,8 +213,8 @@ frames, start a frame every 11.4 us or more.
 An HG read beyond about 34 ke- is clipped, and you then use the LG result. The LG read
 stays linear up to the full scale of the ``lg_full_scale`` row.
 
-Note that the first frame after power-up must be discarded. The hold capacitors start at
-arbitrary levels, and their swing to the column couples into the held pairs beside them.
+The first frame after power-up reads like every other, because each frame starts by
+precharging the hold capacitors to the column.
 
 The conversion gains at code 16 are given below.
 
