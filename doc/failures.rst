@@ -265,3 +265,26 @@ moves at the end of the sweep", because the HG read keeps following the LG signa
 knee. The record now puts the knee where the slope falls below 10 % of its start
 (``make model-records``).
 
+
+Charge of the m-side read gate
+------------------------------
+
+Once the x-side read gate closed during autozero, the dark output of the first frame read
+-13.5 mV (HG) and -14.0 mV (LG) at tt on a channel whose held samples differed by 0.4 mV
+(``memory`` at tt, extracted core). Node m floats when the read starts, so the channel charge
+that the m-side gate draws from it stays there: a charge balance of the two bottom plates
+gave +6.6 fC, which the read turns into -6.6 fC / 0.5 pF at out. Each bottom plate of a read
+pair now carries a half-size dummy of both halves of that gate, switched the other way, and
+the dark outputs are -0.5 and +0.4 mV at tt, -1.9 and -0.8 mV at ss and +0.8 and -0.1 mV at
+ff (``memory``, extracted core, vref 1.2 V).
+
+Transfer lag taken for frame memory
+-----------------------------------
+
+With both precharges in the sequence, a dark frame after a 520 ke- frame still read 25.8 e-
+higher at HG than the first dark frame (``memory`` at tt). The HG transfer clips, and the
+second transfer pulse of 0.5 us moved the other 480 ke- with the photodiode model's 50 ns time
+constant, so about 22 e- stayed behind and moved into the next frame's HG read. The second
+pulse now lasts 0.7 us, which leaves under 1 e-, and the same deck gives 0.6 e- at tt
+(0.7 e- at ss, 0.5 e- at ff). A photodiode with a slower transfer needs a longer second pulse
+in proportion.
