@@ -9,6 +9,9 @@ TARGET = 20.0
 MID_CODE = 16
 CODES = 32
 FIELDS = (5000, 25000)
+ABOVE_CLIP = (60000, 150000)
+MERGE = (150000, 400000)
+VERIFY_FIELDS = FIELDS + ABOVE_CLIP + MERGE[1:]
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 
@@ -70,17 +73,53 @@ def lg_capacitance(header, netlist, folder):
     return [value[name] for name in names]
 
 
-def measure(header, netlist, code, folder, name):
-    """Return the gain ratio from a flat-field pair at one code.
+def by_packet(packets, high, low):
+    """Return the HG and LG signals of each packet."""
+    if len(high) != len(packets) or len(low) != len(packets):
+        raise fit.FitError(f"{len(high)} HG and {len(low)} LG signals for {len(packets)} packets")
+    if len(set(packets)) != len(packets):
+        raise fit.FitError("two frames have the same packet")
+    return {packet: (hg, lg) for packet, hg, lg in zip(packets, high, low)}
 
-    A dark frame runs first and is not used, because the first frame after power-up starts
-    with the hold capacitors at arbitrary levels, and their swing to the column couples into
-    the held pairs beside them."""
-    high, low = frame.run(header, netlist, (0,) + FIELDS, code, folder, name,
+
+def slope(signal, pair, gain):
+    """Return the slope of one gain (0 for HG, 1 for LG) between the two packets of a pair."""
+    for packet in pair:
+        if packet not in signal:
+            raise fit.FitError(f"no frame of {packet} e-")
+    return fit.slope(pair[0], signal[pair[0]][gain], pair[1], signal[pair[1]][gain])
+
+
+def ratio(signal):
+    """Return the gain ratio from the flat-field pair."""
+    return fit.ratio(slope(signal, FIELDS, 0), slope(signal, FIELDS, 1))
+
+
+def kink_pct(signal):
+    """Return the LG slope above the HG clip against the slope below it, in %, signed."""
+    below = slope(signal, FIELDS, 1)
+    if below == 0:
+        raise fit.FitError("the LG slope below the HG clip is zero")
+    return 100.0 * (slope(signal, ABOVE_CLIP, 1) / below - 1.0)
+
+
+def merge_ratio(signal):
+    """Return the HG gain at 20 ke- over the LG gain at 400 ke-, the ratio that a merge uses."""
+    return fit.ratio(slope(signal, FIELDS, 0), slope(signal, MERGE, 1))
+
+
+def signed_error_pct(value, target=TARGET):
+    return 100.0 * (value / target - 1.0)
+
+
+def measure(header, netlist, code, folder, name, packets=FIELDS):
+    """Return the signals of flat fields at one code, one frame each in one transient.
+
+    With the plate precharge the first frame after power-up reads like the rest, so no frame
+    is discarded."""
+    high, low = frame.run(header, netlist, packets, code, folder, name,
                           options=frame.SLOPE_OPTIONS)
-    hg = fit.slope(FIELDS[0], high[1], FIELDS[1], high[2])
-    lg = fit.slope(FIELDS[0], low[1], FIELDS[1], low[2])
-    return fit.ratio(hg, lg)
+    return by_packet(packets, high, low)
 
 
 def main():
@@ -94,26 +133,35 @@ def main():
         trim_header = spice.corner_header(env["SIGNOFF_HEADER"], TRIM_VDD, TRIM_TEMP)
 
         # measure at mid code and pick from the LG capacitance of each code
-        ratio_mid = measure(trim_header, netlist, MID_CODE, folder, "trim_mid")
+        ratio_mid = ratio(measure(trim_header, netlist, MID_CODE, folder, "trim_mid"))
         capacitance = lg_capacitance(trim_header, netlist, folder)
         first = nearest(predict(ratio_mid, capacitance))
         print(f"ratio at code {MID_CODE}: {ratio_mid:.4f}, code picked: {first}", flush=True)
 
-        # verify the code, then pick again from both ratios
-        ratio_first = measure(trim_header, netlist, first, folder, "trim_verify")
+        # Verify the code, then pick again from both ratios. At 27 C and 1.8 V the same
+        # transient runs on through the HG clip to 400 ke- for the LG kink and the merge
+        # ratio; the later frames leave the flat-field pair as it is.
+        at_trim = abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6
+        verified = measure(trim_header, netlist, first, folder, "trim_verify",
+                           VERIFY_FIELDS if at_trim else FIELDS)
+        ratio_first = ratio(verified)
         expected = predict_two(ratio_mid, first, ratio_first, capacitance)
         code = nearest(expected)
         print(f"ratio at code {first}, 27 C and 1.8 V: {ratio_first:.4f}, code kept: {code}, "
               f"expected {expected[code]:.4f}", flush=True)
+        if at_trim:
+            kink = kink_pct(verified)
+            merge = merge_ratio(verified)
+            print(f"LG slope at code {first} from {ABOVE_CLIP[0] // 1000} to "
+                  f"{ABOVE_CLIP[1] // 1000} ke- against {FIELDS[0] // 1000} to "
+                  f"{FIELDS[1] // 1000} ke-: {kink:+.3f} %, merge ratio {merge:.4f}", flush=True)
 
-        # Measure the kept code at the run's supply and temperature. At 27 C and 1.8 V the
-        # verification serves where the code stays.
-        at_trim = abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6
+        # measure the kept code at the run's supply and temperature, unless the verification did
         if at_trim and code == first:
             ratio_run = ratio_first
         else:
             run_header = spice.corner_header(env["SIGNOFF_HEADER"], vdd, temp)
-            ratio_run = measure(run_header, netlist, code, folder, "trim_held")
+            ratio_run = ratio(measure(run_header, netlist, code, folder, "trim_held"))
         print(f"ratio at code {code}, {temp:g} C and {vdd:g} V: {ratio_run:.4f}", flush=True)
     except (spice.SimulationError, fit.FitError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
@@ -125,6 +173,11 @@ def main():
     print(f"ratio_expected = {expected[code]:.5f}")
     print(f"ratio = {ratio_run:.5f}")
     print(f"ratio_err_pct = {fit.ratio_error_pct(ratio_run):.4f}")
+    if at_trim:
+        print(f"kink_code = {first}")
+        print(f"lg_kink_pct = {kink:.4f}")
+        print(f"ratio_merge = {merge:.5f}")
+        print(f"ratio_merge_err_pct = {signed_error_pct(merge):.4f}")
     return 0
 
 
