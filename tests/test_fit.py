@@ -91,9 +91,8 @@ def test_inl_picks_the_larger_deviation_in_both_orders():
 def test_full_scale_deviation():
     charges = [25000, 250000, 500000]
     line = [1.1e-6 * q for q in charges]
-    assert fullscale.deviation_pct(charges, line) == pytest.approx(0.0, abs=1e-9)
-    # last point 1 % of its span low
-    bent = line[:2] + [line[2] * 0.99]
-    assert fullscale.deviation_pct(charges, bent) == pytest.approx(1.0, rel=1e-6)
-    doubled = line[:2] + [line[2] * 0.98]
-    assert fullscale.deviation_pct(charges, doubled) == pytest.approx(2.0, rel=1e-6)
+    fitted = fullscale.line(charges, line)
+    assert fullscale.deviation_pct(fitted, charges[2], line[2], charges[2]) == pytest.approx(0.0, abs=1e-9)
+    # last point 1 % of its span low, then 2 %
+    assert fullscale.deviation_pct(fitted, charges[2], line[2] * 0.99, charges[2]) == pytest.approx(-1.0)
+    assert fullscale.deviation_pct(fitted, charges[2], line[2] * 0.98, charges[2]) == pytest.approx(-2.0)
