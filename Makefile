@@ -11,6 +11,7 @@ include mk/offset.mk
 include mk/seq.mk
 include mk/datasheet.mk
 include mk/model.mk
+include mk/lg_slope.mk
 
 .PHONY: all deps frame test pytest signoff pending clean
 
