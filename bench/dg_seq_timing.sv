@@ -8,7 +8,7 @@ module dg_seq_timing;
   logic reset_n = 1'b0;
   logic start = 1'b0;
   logic rst, hdr, tx, s_lr, s_hr, s_hs, s_ls, b_lr, b_hr, b_hs, b_ls;
-  logic az, rd_h, rd_l, valid_h, valid_l;
+  logic az, rx_h, rd_h, rx_l, rd_l, valid_h, valid_l;
 
   dg_seq sequencer (.*);
 
@@ -17,7 +17,7 @@ module dg_seq_timing;
 
   // reset, then one start pulse at 300 ns as in the whole-channel testbenches
   initial begin
-    $display("# time_ns start rst hdr tx s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls az rd_h rd_l valid_h valid_l");
+    $display("# time_ns start rst hdr tx s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls az rx_h rd_h rx_l rd_l valid_h valid_l");
     #100 reset_n = 1'b1;
     #200 start = 1'b1;
     #200 start = 1'b0;
@@ -26,9 +26,9 @@ module dg_seq_timing;
 
   // print every output just after each clock edge
   always @(posedge clk) begin
-    #2 $display("%0d %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", $time, start,
+    #2 $display("%0d %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", $time, start,
                 rst, hdr, tx, s_lr, s_hr, s_hs, s_ls, b_lr, b_hr, b_hs, b_ls,
-                az, rd_h, rd_l, valid_h, valid_l);
+                az, rx_h, rd_h, rx_l, rd_l, valid_h, valid_l);
   end
 
 endmodule

@@ -27,7 +27,7 @@ NOISE_PARTS = (
     ("sn_e", "charge moved on SN"),
 )
 TIMING_SIGNALS = ("rst", "hdr", "tx", "b_lr", "s_lr", "b_hr", "s_hr", "b_hs", "s_hs",
-                  "b_ls", "s_ls", "az", "rd_h", "valid_h", "rd_l", "valid_l")
+                  "b_ls", "s_ls", "az", "rx_h", "rd_h", "valid_h", "rx_l", "rd_l", "valid_l")
 STEP_TICKS = (0, 10, 20, 30, 45, 63, 113)
 INTENDED_SOURCE = {"model": "model", "seqtb": "RTL and model", "flow": "routed RTL"}
 PRINTED = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
@@ -505,7 +505,7 @@ def plot_noise(parts, path, command):
 def plot_timing(samples, path, command):
     plt = pyplot()
     origin = start_tick(samples)
-    figure, axis = plt.subplots(figsize=(8, 5.2))
+    figure, axis = plt.subplots(figsize=(8, 5.8))
     for row, name in enumerate(TIMING_SIGNALS):
         times, levels = [], []
         for time, sample in samples:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import fit, spice
 
-COLUMNS = ("time", "out", "az", "rd_h", "rd_l", "x", "m", "vdd")
+COLUMNS = ("time", "out", "az", "rx_h", "rd_h", "rx_l", "rd_l", "x", "m", "vdd")
 HOLD = 4.4e-6
 BAND = 1e-3
 
@@ -51,6 +51,14 @@ def held_read(time, line, level, hold=HOLD):
     if len(held) != 1:
         raise fit.FitError(f"{len(held)} reads held longer than {hold * 1e6:.1f} us, not one")
     return held[0]
+
+
+def last_rise(time, line, level, moment):
+    """Return the last rise of a control line at or before the moment."""
+    rises = [rise for rise in crossings(time, line, level, True) if rise <= moment]
+    if not rises:
+        raise fit.FitError("no x-side read gate closes before the read")
+    return rises[-1]
 
 
 def settle_time(time, out, start, final_time, start_level, band=BAND):
@@ -101,15 +109,18 @@ def figures(rows):
     half = 0.5 * supply
 
     result = {}
-    for gain, line in (("hg", "rd_h"), ("lg", "rd_l")):
+    for gain, gate, line in (("hg", "rx_h", "rd_h"), ("lg", "rx_l", "rd_l")):
         rise, _ = held_read(time, column[line], half)
+        first = last_rise(time, column[gate], half, rise)
         final_time = rise + HOLD
         start = level_before(time, column["az"], column["out"], half, rise)
         seconds, step = settle_time(time, column["out"], rise, final_time, start)
         result[f"t_settle_{gain}_us"] = seconds * 1e6
         result[f"{gain}_step_v"] = step
         if gain == "hg":
-            window = [k for k in range(len(time)) if rise <= time[k] <= final_time]
+            # The x-side gate closes during autozero, and x and m move with it, so the peaks
+            # are taken from there.
+            window = [k for k in range(len(time)) if first <= time[k] <= final_time]
             result["x_peak_v"] = max(column["x"][k] for k in window)
             result["x_over_vdd_v"] = result["x_peak_v"] - value_at(time, column["vdd"], rise)
             result["m_peak_v"] = max(column["m"][k] for k in window)
