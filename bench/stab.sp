@@ -6,7 +6,7 @@ CDS loop stability
 * amplifier and switch as separate subcircuits
 .include $ROOT/cells/dg_cds.sp
 
-* read phase with out held at one level
+* read phase with out held at one level, both HG read gates closed
 * The read gates' resistance follows the levels of the stack, so the read loop is broken at
 * several output levels. Rhold and Rset (1 Gohm each, far below the loop's band) hold x at its
 * autozero level and out at 2 X0 - v(set). Rm holds node m at its settled level X0 + vb - V_R,
@@ -22,7 +22,7 @@ Xsink col_sink vbcol 0 dg_colbias
 Vcol col_sink 0 1.0
 Xota inn vref out vbn vbp vcn vcp vdd 0 dg_cds_ota
 Xsw out x off vdd 0 dg_cds_switch
-Xsh col x out vb off off off off off off off off on off vdd 0
+Xsh col x out vb off off off off off off off off on on off off vdd 0
 + lr_top lr_bot hr_top hr_bot hs_top hs_bot ls_top ls_bot dg_sh
 Xcaps lr_top lr_bot hr_top hr_bot hs_top hs_bot ls_top ls_bot 0 dg_sh_caps
 XCL out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
@@ -47,6 +47,9 @@ Voff off_src 0 0
 Vinj inj 0 dc 0 ac 1
 
 * autozero phase
+* The HG pair's x-side gate closes one tick before autozero opens, so x carries the HG reset
+* capacitor, whose bottom plate floats. Rm_az gives that plate its DC level, as Rm does in
+* the read loop.
 Rref_az vref_src vref_az 1k
 Rvb_az vb_src vb_az 1k
 Rcol_az col_src col_sh_az 1k
@@ -57,13 +60,15 @@ Xsink_az col_az vbcol_az 0 dg_colbias
 Vcol_az col_az 0 1.0
 Xota_az inn_az vref_az out_az vbn_az vbp_az vcn_az vcp_az vdd 0 dg_cds_ota
 Xsw_az out_az x_az on_az vdd 0 dg_cds_switch
-Xsh_az col_sh_az x_az out_az vb_az off_az off_az off_az off_az off_az off_az off_az off_az off_az off_az
-+ vdd 0
+Xsh_az col_sh_az x_az out_az vb_az off_az off_az off_az off_az off_az off_az off_az off_az
++ on_az off_az off_az off_az vdd 0
 + lr_top_az lr_bot_az hr_top_az hr_bot_az hs_top_az hs_bot_az ls_top_az ls_bot_az dg_sh
 Xcaps_az lr_top_az lr_bot_az hr_top_az hr_bot_az hs_top_az hs_bot_az ls_top_az ls_bot_az 0 dg_sh_caps
 XCL_az out_az 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 Xrep_az x_az vref_az rep_az vbn_az vbp_az vcn_az vcp_az vdd 0 dg_cds_ota
 Rrep_az rep_az vref_src 1meg
+Vm_az m_level_az 0 0.35
+Rm_az hr_bot_az m_level_az 1G
 Lbrk_az x_az inn_az 1G
 Cinj_az inj inn_az 1
 
