@@ -8,7 +8,7 @@ offset: dark frame, CDS outputs against the outside vref
 .param packet1=0
 
 .control
-save v(out) v(az) v(valid_h) v(valid_l) v(vref) v(rd_h) v(rd_l)
+save v(out) v(az) v(valid_h) v(valid_l) v(vref) v(rx_h) v(rx_l)
 + v(xdut.lr_top) v(xdut.lr_bot) v(xdut.hr_top) v(xdut.hr_bot)
 + v(xdut.hs_top) v(xdut.hs_bot) v(xdut.ls_top) v(xdut.ls_bot)
 tran 2n 12.9u 0 10n
@@ -27,16 +27,17 @@ echo "lg_offset_mv = $&lg_offset"
 echo "x0_offset_mv = $&x0_offset"
 
 * split each offset into the amplifier (X0), the held samples and the stack
+* The held samples are taken as the pair's x-side gate closes, before any read gate touches it.
 let hr = v(xdut.hr_top) - v(xdut.hr_bot)
 let hs = v(xdut.hs_top) - v(xdut.hs_bot)
 let lr = v(xdut.lr_top) - v(xdut.lr_bot)
 let ls = v(xdut.ls_top) - v(xdut.ls_bot)
-meas tran t_rdh when v(rd_h)=0.9 rise=1
-meas tran t_rdl when v(rd_l)=0.9 rise=1
-meas tran hr_held find hr at=t_rdh
-meas tran hs_held find hs at=t_rdh
-meas tran lr_held find lr at=t_rdl
-meas tran ls_held find ls at=t_rdl
+meas tran t_rxh when v(rx_h)=0.9 rise=1
+meas tran t_rxl when v(rx_l)=0.9 rise=1
+meas tran hr_held find hr at=t_rxh
+meas tran hs_held find hs at=t_rxh
+meas tran lr_held find lr at=t_rxl
+meas tran ls_held find ls at=t_rxl
 let hg_sample = (hs_held - hr_held) * 1e3
 let lg_sample = (ls_held - lr_held) * 1e3
 let hg_stack = (outh - x0h) * 1e3 - hg_sample
