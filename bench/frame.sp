@@ -9,7 +9,7 @@ frame: one whole-channel frame at mid code with a 20 ke- packet
 
 .control
 save v(out) v(az) v(valid_h) v(valid_l) v(sn) v(xdut.hdr) v(xdut.col) v(xdut.x) v(rst) v(hdr) v(tx)
-+ v(rd_h) v(rd_l)
++ v(rx_h) v(rd_h) v(rx_l) v(rd_l)
 tran 2n 12.9u 0 10n
 
 * CDS outputs of the frame
@@ -25,6 +25,7 @@ echo "lg_mv = $&lg_mv"
 * waveforms for the plot
 set wr_singlescale
 set wr_vecnames
-wrdata frame.txt v(sn) v(xdut.hdr) v(xdut.col) v(xdut.x) v(out) v(rst) v(hdr) v(tx) v(az) v(rd_h) v(rd_l)
+wrdata frame.txt v(sn) v(xdut.hdr) v(xdut.col) v(xdut.x) v(out) v(rst) v(hdr) v(tx) v(az) v(rx_h) v(rd_h)
++ v(rx_l) v(rd_l)
 .endc
 .end

@@ -87,8 +87,11 @@ def hold_capacitance(netlist, header, top="hr_top", bottom="hr_bot"):
 
 PROBES = {"track": "v(xdut.col)", "az": "v(out)", "read": "v(out)"}
 CONTROLS = ("rst", "hdr", "s_lr", "s_hr", "s_hs", "s_ls", "b_lr", "b_hr", "b_hs", "b_ls",
-            "az", "rd_h", "rd_l")
-ASSERTED = {"track": ("s_hr", "b_hr", "az"), "az": ("az",), "read": ("rd_h",)}
+            "az", "rx_h", "rd_h", "rx_l", "rd_l")
+
+# The HG pair's x-side gate closes one tick before autozero opens, so x is sampled with the
+# HG reset capacitor on it, and the read has both HG read gates closed.
+ASSERTED = {"track": ("s_hr", "b_hr", "az"), "az": ("az", "rx_h"), "read": ("rx_h", "rd_h")}
 TRANSFER = "mag((v(xdut.hr_top) - v(xdut.hr_bot)) / v(xdut.col))"
 
 

@@ -8,7 +8,7 @@ from . import spice
 PANELS = (
     ("pixel", ("v(sn)", "v(xdut.hdr)", "v(xdut.col)")),
     ("CDS", ("v(xdut.x)", "v(out)")),
-    ("sequencer", ("v(rst)", "v(hdr)", "v(tx)", "v(az)", "v(rd_h)", "v(rd_l)")),
+    ("sequencer", ("v(rst)", "v(hdr)", "v(tx)", "v(az)", "v(rx_h)", "v(rd_h)", "v(rx_l)", "v(rd_l)")),
 )
 
 
@@ -34,13 +34,22 @@ def read(path):
     return columns
 
 
+def check(columns):
+    """Raise unless the waveforms hold time and every signal of the panels."""
+    missing = [name for name in ("time",) + tuple(name for _, names in PANELS for name in names)
+               if name not in columns]
+    if missing:
+        raise spice.SimulationError("waveform file lacks " + ", ".join(missing))
+
+
 def plot(columns, output):
+    check(columns)
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     time = [value * 1e6 for value in columns["time"]]
-    figure, axes = pyplot.subplots(len(PANELS), 1, sharex=True, figsize=(8, 7))
+    figure, axes = pyplot.subplots(len(PANELS), 1, sharex=True, figsize=(8, 8))
     for axis, (title, names) in zip(axes, PANELS):
         for offset, name in enumerate(names):
             values = columns[name]

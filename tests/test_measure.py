@@ -136,6 +136,14 @@ def test_plot_reads_waveforms_and_fails_on_garbage(tmp_path):
         plot.read(bad)
 
 
+def test_plot_needs_every_read_gate(tmp_path):
+    names = ["time"] + [name for _, panel in plot.PANELS for name in panel]
+    assert "v(rx_h)" in names and "v(rx_l)" in names
+    plot.check({name: [0.0] for name in names})
+    with pytest.raises(spice.SimulationError, match="lacks v\\(rx_l\\)"):
+        plot.check({name: [0.0] for name in names if name != "v(rx_l)"})
+
+
 def test_run_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SimulationError, match="ngspice is not on PATH"):
@@ -146,9 +154,14 @@ def test_noise_phases_hold_the_right_switches():
     track = noise.controls("track")
     assert "Rs_hr high s_hr 1k" in track and "Rb_hr high b_hr 1k" in track
     assert "Rrd_h low rd_h 1k" in track and "Rs_hs low s_hs 1k" in track
+    assert "Rrx_h low rx_h 1k" in track
+    autozero = noise.controls("az")
+    assert "Raz high az 1k" in autozero and "Rrx_h high rx_h 1k" in autozero
+    assert "Rrd_h low rd_h 1k" in autozero and "Rrx_l low rx_l 1k" in autozero
     read = noise.controls("read")
-    assert "Rrd_h high rd_h 1k" in read and "Raz low az 1k" in read
-    assert len(noise.controls("az")) == len(noise.CONTROLS)
+    assert "Rrd_h high rd_h 1k" in read and "Rrx_h high rx_h 1k" in read and "Raz low az 1k" in read
+    assert "Rrx_l low rx_l 1k" in read and "Rrd_l low rd_l 1k" in read
+    assert len(autozero) == len(noise.CONTROLS) == 15
 
 
 def test_moved_electrons_from_two_frames():
@@ -172,3 +185,12 @@ def test_sn_measures_use_each_frame_edge():
     lines = noise.sn_measures(2)
     assert "meas tran snr2 find v(sn) when v(s_hr)=0.9 fall=2" in lines
     assert "meas tran sns1 find v(sn) when v(s_hs)=0.9 fall=1" in lines
+
+
+def test_noise_controls_drive_every_switch_of_the_channel():
+    text = (ROOT / "bench" / "noise_tb.inc").read_text().replace("\n+", " ")
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    instance = next(line for line in lines if line.lower().startswith("xdut"))
+    pins = set(instance.split()[1:-1])
+    driven = {net for line in lines if line is not instance for net in line.split()[1:3]}
+    assert pins - driven - {"0"} == set(noise.CONTROLS)
