@@ -197,8 +197,8 @@ frames, start a frame every 11.4 us or more.
 An HG read beyond about 34 ke- is clipped, and you then use the LG result. The LG read
 stays linear up to the full scale of the ``lg_full_scale`` row.
 
-Note that the first frame after power-up must be discarded. The hold capacitors start at
-arbitrary levels, and their swing to the column couples into the held pairs beside them.
+Every frame starts by precharging the hold capacitors while the column sits at its reset
+level, so the first frame after power-up reads like the rest.
 
 The conversion gains at code 16 are given below.
 
@@ -211,15 +211,17 @@ The ratio of the HG gain to the LG gain is trimmed to 20 once, at 27 C and 1.8 V
 code is then held across supply and temperature. The procedure of ``dualgain/trim.py`` runs
 as follows:
 
-#. Set code 16 and run one dark frame, which is discarded.
-#. Take two flat fields, of 5 ke- and 25 ke- in every pixel. For each gain, the slope is the
-   difference of the two results divided by 20 ke-. The ratio is the HG slope over the LG
-   slope.
+#. Set code 16 and take two flat fields, of 5 ke- and 25 ke- in every pixel. For each gain,
+   the slope is the difference of the two results divided by 20 ke-. The ratio is the HG
+   slope over the LG slope.
 #. The LG gain falls as one over the LG capacitance while the HG gain stays, so to first
    order the ratio at any code is the ratio at code 16 times C_LG(code) / C_LG(16). Pick the
    code whose ratio, scaled in this way, lies nearest 20. One code moves the ratio by about
    1 %, and a lower code gives a lower ratio.
-#. Verify the picked code with one more flat-field pair at 27 C and 1.8 V.
+#. Verify the picked code with one more flat-field pair at 27 C and 1.8 V. The same run goes
+   on through the HG clip with flat fields of 60, 150 and 400 ke-. The LG slope from 60 to
+   150 ke- against the LG slope from 5 to 25 ke- is the LG kink, and the HG slope over the LG
+   slope from 150 to 400 ke- is the ratio that an HDR merge uses.
 #. Fit the inverse ratio as a / C_LG + b through the two measured ratios and keep the code
    whose fitted ratio lies nearest 20. Where it differs from the first pick, measure it once
    more.
