@@ -11,6 +11,7 @@ BOLTZMANN = 1.380649e-23
 CDS_TIME = 1.5e-6
 READ_TIME = 1.2e-6
 GAIN_PACKETS = (0, 10000)
+SAMPLES_AFTER = 1.6e-6
 
 
 def cds_weight(frequency, interval):
@@ -128,11 +129,16 @@ def spectrum(header, netlist, phase, folder, sn_level):
 
 
 def sn_measures(frames):
-    """Return meas lines for SN at the end of the HG reset and HG signal samples of each frame."""
+    """Return meas lines for SN at the end of the HG reset and HG signal samples of each frame.
+
+    The plate precharges also pulse s_hr and s_hs, at the start of the frame and after the HG
+    read. Their first pulse ends 0.85 us after the start pulse and the HG reset sample 2.95 us
+    after it, so each frame's edges are searched from 1.6 us on."""
     lines = []
     for number in range(1, frames + 1):
-        lines += [f"meas tran snr{number} find v(sn) when v(s_hr)=0.9 fall={number}",
-                  f"meas tran sns{number} find v(sn) when v(s_hs)=0.9 fall={number}"]
+        after = frame.START + (number - 1) * frame.PERIOD + SAMPLES_AFTER
+        lines += [f"meas tran snr{number} find v(sn) when v(s_hr)=0.9 fall=1 td={after:.4g}",
+                  f"meas tran sns{number} find v(sn) when v(s_hs)=0.9 fall=1 td={after:.4g}"]
     return lines
 
 
