@@ -58,7 +58,8 @@ def plot(columns, output):
             axis.plot(time, values, label=name.replace("v(xdut.", "v("), linewidth=1)
         axis.set_ylabel("V" if title != "sequencer" else "")
         axis.set_title(title, loc="left", fontsize=9)
-        axis.legend(fontsize=7, loc="upper right", ncol=3)
+        # keep the sequencer's legend off the LG read near the end of the frame
+        axis.legend(fontsize=7, loc="upper left" if title == "sequencer" else "upper right", ncol=3)
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time (us)")
     figure.tight_layout()
