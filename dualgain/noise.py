@@ -11,6 +11,7 @@ BOLTZMANN = 1.380649e-23
 CDS_TIME = 1.5e-6
 READ_TIME = 1.2e-6
 GAIN_PACKETS = (0, 10000)
+SAMPLES_AFTER = 1.6e-6
 
 
 def cds_weight(frequency, interval):
@@ -87,8 +88,11 @@ def hold_capacitance(netlist, header, top="hr_top", bottom="hr_bot"):
 
 PROBES = {"track": "v(xdut.col)", "az": "v(out)", "read": "v(out)"}
 CONTROLS = ("rst", "hdr", "s_lr", "s_hr", "s_hs", "s_ls", "b_lr", "b_hr", "b_hs", "b_ls",
-            "az", "rd_h", "rd_l")
-ASSERTED = {"track": ("s_hr", "b_hr", "az"), "az": ("az",), "read": ("rd_h",)}
+            "az", "rx_h", "rd_h", "rx_l", "rd_l")
+
+# The HG pair's x-side gate closes one tick before autozero opens, so x is sampled with the
+# HG reset capacitor on it, and the read has both HG read gates closed.
+ASSERTED = {"track": ("s_hr", "b_hr", "az"), "az": ("az", "rx_h"), "read": ("rx_h", "rd_h")}
 TRANSFER = "mag((v(xdut.hr_top) - v(xdut.hr_bot)) / v(xdut.col))"
 
 
@@ -127,12 +131,14 @@ def spectrum(header, netlist, phase, folder, sn_level):
 def sn_measures(frames):
     """Return meas lines for SN at the end of the HG reset and HG signal samples of each frame.
 
-    s_hr and s_hs open three times a frame (frame precharge, sample, HG precharge), so the
-    sample is the second opening of each frame."""
+    The plate precharges also pulse s_hr and s_hs, at the start of the frame and after the HG
+    read. Their first pulse ends 0.85 us after the start pulse and the HG reset sample 2.95 us
+    after it, so each frame's edges are searched from 1.6 us on."""
     lines = []
     for number in range(1, frames + 1):
-        lines += [f"meas tran snr{number} find v(sn) when v(s_hr)=0.9 fall={3 * number - 1}",
-                  f"meas tran sns{number} find v(sn) when v(s_hs)=0.9 fall={3 * number - 1}"]
+        after = frame.START + (number - 1) * frame.PERIOD + SAMPLES_AFTER
+        lines += [f"meas tran snr{number} find v(sn) when v(s_hr)=0.9 fall=1 td={after:.4g}",
+                  f"meas tran sns{number} find v(sn) when v(s_hs)=0.9 fall=1 td={after:.4g}"]
     return lines
 
 
