@@ -497,9 +497,14 @@ def sh_caps():
     pair_gap = 1.0
     track_pitch = 3.2
     channel = 13.2
-    upper = ["hr", "lr", "ls", "hs"]
-    lower = ["hs", "ls", "lr", "hr"]
-    tracks = ["hr", "lr", "ls", "hs"]
+    # Keep the HG signal plate away from the LG signal plate. The LG read depends on the
+    # charge that ls_bot holds from the end of its sample, while hs_top still holds the HG
+    # signal, and the HG precharge moves hs_top back before the LG read. Every 0.1 fF between
+    # them moves the LG gain by about 0.4 % for packets below the HG clip. No column holds
+    # both plates of a read pair, and the hs and ls tracks sit apart.
+    upper = ["hs", "lr", "hr", "ls"]
+    lower = ["ls", "hr", "lr", "hs"]
+    tracks = ["ls", "hr", "hs", "lr"]
 
     cell = gdstk.Cell("dg_sh_caps")
     pitch = unit + column_gap
