@@ -3,7 +3,15 @@
 .include cells/dg_channel.sp
 
 * supply and references through their source resistance
-Vvdd vdd_source 0 {vdd}
+* A deck can raise vdd by supply_step twice, at supply_first and supply_second, each time for
+* supply_hold. The defaults put both steps past the end of every run and make them zero, so
+* the source adds no breakpoint to a deck that does not set them.
+.param supply_step=0 supply_first=1 supply_second=2 supply_hold=1u supply_edge=3n
+Vvdd vdd_source 0 PWL(0 {vdd}
++ {supply_first} {vdd} {supply_first+supply_edge} {vdd+supply_step}
++ {supply_first+supply_hold} {vdd+supply_step} {supply_first+supply_hold+supply_edge} {vdd}
++ {supply_second} {vdd} {supply_second+supply_edge} {vdd+supply_step}
++ {supply_second+supply_hold} {vdd+supply_step} {supply_second+supply_hold+supply_edge} {vdd})
 Rvdd vdd_source vdd 1
 Vvref vref_source 0 1.2
 Rvref vref_source vref 100
