@@ -22,7 +22,7 @@ Xsink col_sink vbcol 0 dg_colbias
 Vcol col_sink 0 1.0
 Xota inn vref out vbn vbp vcn vcp vdd 0 dg_cds_ota
 Xsw out x off vdd 0 dg_cds_switch
-Xsh col x out vb off off off off off off off off on off vdd 0
+Xsh col x out vb off off off off off off off off on on off off vdd 0
 + lr_top lr_bot hr_top hr_bot hs_top hs_bot ls_top ls_bot dg_sh
 Xcaps lr_top lr_bot hr_top hr_bot hs_top hs_bot ls_top ls_bot 0 dg_sh_caps
 XCL out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
@@ -58,7 +58,7 @@ Vcol_az col_az 0 1.0
 Xota_az inn_az vref_az out_az vbn_az vbp_az vcn_az vcp_az vdd 0 dg_cds_ota
 Xsw_az out_az x_az on_az vdd 0 dg_cds_switch
 Xsh_az col_sh_az x_az out_az vb_az off_az off_az off_az off_az off_az off_az off_az off_az off_az off_az
-+ vdd 0
++ off_az off_az vdd 0
 + lr_top_az lr_bot_az hr_top_az hr_bot_az hs_top_az hs_bot_az ls_top_az ls_bot_az dg_sh
 Xcaps_az lr_top_az lr_bot_az hr_top_az hr_bot_az hs_top_az hs_bot_az ls_top_az ls_bot_az 0 dg_sh_caps
 XCL_az out_az 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
