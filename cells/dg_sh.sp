@@ -30,21 +30,51 @@ Xts col top son sonb vdd vss dg_sh_sample
 XMB bot bon vb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ bottom plate at 0.35 V, an nfet alone passes it; L 0.35 for leakage
 .ends dg_sh_cell
 
+* sampling gate of a reset plate
+* In a read the reset plate sits on the x side of the stack, where the well junction and the
+* gate overlap of an off pfet carry a supply step onto it. An lvt pfet a tenth as wide as the
+* signal plates' keeps them small and still tracks the column at its reset level, where a
+* standard pfet is barely on at ss and -20 C. Its gate sits at vdd while it holds, far enough
+* above the plate to keep the lvt channel shut at 85 C.
+.subckt dg_sh_sample_reset a b on onb vdd vss
+XMN a on b vss sky130_fd_pr__nfet_01v8 W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as in the signal plates' gate
+XMP a onb b vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so a tenth of the width tracks the reset level at ss and -20 C
+.ends dg_sh_sample_reset
+
+* sample switches of one reset plate
+.subckt dg_sh_cell_reset col top bot vb s b vdd vss
+Xds s son sonb vdd vss dg_sh_drv
+Xdb b bon bonb vdd vss dg_sh_drv
+Xts col top son sonb vdd vss dg_sh_sample_reset
+XMB bot bon vb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as in the signal plates' cell
+.ends dg_sh_cell_reset
+
+* x-side read gate
+* A pfet alone in its own n-well on x, whose driver runs from x, so that neither its well nor
+* its gate sits on vdd while x is read. x stays between X0 and its read peak, so the pfet
+* conducts without the nfet half. Off, its gate sits at x, so the held reset plate leaks through
+* it only if it rises a threshold above x, and a standard pfet keeps that margin at the column's
+* highest reset level.
+.subckt dg_sh_xgate top x on vss
+XMN onb on vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5, it leaks from x while the other pair is read
+XMP onb on x x sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the gate at x while the pair is off
+XMS top onb x x sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ no body effect on its own well; L 0.5 for leakage at 85 C
+.ends dg_sh_xgate
+
 * one read pair, reset on the x side and signal on the out side
 * The x-side gate has its own control, which closes while autozero still holds x, so the
 * amplifier supplies that gate's channel charge and the reset top plate's parasitic charge.
 .subckt dg_sh_read x out rtop rbot stop sbot rx rd vdd vss
-Xdx rx xon xonb vdd vss dg_sh_drv
 Xdr rd ron ronb vdd vss dg_sh_drv
-Xtx rtop x xon xonb vdd vss dg_sh_tg
+Xtx rtop x rx vss dg_sh_xgate
 Xtm rbot sbot ron ronb vdd vss dg_sh_tg
 Xto stop out ron ronb vdd vss dg_sh_tg
 .ends dg_sh_read
 
 .subckt dg_sh col x out vb s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls rx_h rd_h rx_l rd_l vdd vss
 + lr_top lr_bot hr_top hr_bot hs_top hs_bot ls_top ls_bot
-Xlr col lr_top lr_bot vb s_lr b_lr vdd vss dg_sh_cell
-Xhr col hr_top hr_bot vb s_hr b_hr vdd vss dg_sh_cell
+Xlr col lr_top lr_bot vb s_lr b_lr vdd vss dg_sh_cell_reset
+Xhr col hr_top hr_bot vb s_hr b_hr vdd vss dg_sh_cell_reset
 Xhs col hs_top hs_bot vb s_hs b_hs vdd vss dg_sh_cell
 Xls col ls_top ls_bot vb s_ls b_ls vdd vss dg_sh_cell
 Xrh x out hr_top hr_bot hs_top hs_bot rx_h rd_h vdd vss dg_sh_read
