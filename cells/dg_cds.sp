@@ -5,14 +5,28 @@
 
 * tail
 * 10.6 uA at gm/ID 9, four times the reference, so the pair's gm outweighs the folding
-* sources and the mirror in the input-referred offset
-XM0 tail vbn vss vss sky130_fd_pr__nfet_01v8 W=7.2 L=4 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ 10.6 uA, so the pair's gm outweighs the folding sources'
+* sources and the mirror in the input-referred offset. The cascode bias below adds its
+* 0.6 uA to the tail.
+XM0 tail vbn vss vss sky130_fd_pr__nfet_01v8 W=7.62 L=4 ad=2.21 as=2.21 pd=15.82 ps=15.82 $ 10.6 uA for the pair and 0.6 uA for the cascode bias
 
 * input pair
 * 5.3 uA each at gm/ID 22, 64 um2 each. A larger pair loads x enough to cost phase in
 * the autozero loop.
-XM1 fold_n inn tail vss sky130_fd_pr__nfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 64 um2 for 0.6 mV of offset sigma, gm/ID 22
-XM2 fold_p inp tail vss sky130_fd_pr__nfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XM1
+XM1 drain_n inn tail vss sky130_fd_pr__nfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 64 um2 for 0.6 mV of offset sigma, gm/ID 22
+XM2 drain_p inp tail vss sky130_fd_pr__nfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XM1
+
+* input cascodes
+* The folding nodes follow vdd, because the pfet cascode's gate does, and the pair's
+* gate-drain overlap would carry a supply step from there onto x during a read. The cascodes
+* hold the pair's drains at a fixed height above the tail instead.
+XM11 fold_n vcas drain_n vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ its pole on the pair's drain lies far above the loop's band
+XM12 fold_p vcas drain_p vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM11
+
+* cascode gate, a diode above the tail
+* A quarter of the reference into a narrow long nfet, whose gate-source voltage exceeds the
+* cascodes' by about 0.25 V, the pair's drain-source voltage.
+XMCB vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2.165 L=4 ad=0.628 as=0.628 pd=4.91 ps=4.91 $ a quarter of the reference pfet, 0.6 uA
+XMCD vcas vcas tail vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion at 0.6 uA, so it sits above the cascodes' gate-source voltage
 
 * folding sources
 * 8.4 uA each at gm/ID 10, 524 um2 each. L 8 halves their offset against L 4 at the same
