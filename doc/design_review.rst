@@ -176,3 +176,97 @@ last column names the row or testbench that now covers it. Rows whose name start
        equal-perimeter shape set reaches the 0.33 % that 2 % at 3 sigma needs.
      - Rows ``hold_m_hg``, ``hold_m_lg``, ``hold_top_hr``, ``hold_top_hs``, ``hold_top_lr`` and
        ``hold_top_ls``, and ``core_trim_step_min_mismatch`` and ``core_trim_step_max_mismatch``.
+   * - V1
+     - Frame memory: a dark frame after a 520 ke- frame read 318 e- (HG) and 4.5 ke- (LG) more
+       than the first dark frame at tt, 247 e- and 2.5 ke- at ss, because a hold capacitor that
+       still held the last frame's level kicked the column as it sampled again.
+     - Serious
+     - Every top-plate and bottom-plate switch closes for 0.6 to 0.7 us at the start of the
+       frame while rst holds the column at its reset level. The second transfer pulse is 0.7 us
+       long, so the photodiode model keeps under 1 e- of a 520 ke- packet for the next frame.
+     - Rows ``frame_memory_hg`` (within 5 e-) and ``frame_memory_lg`` (within 100 e-) on
+       ``bench/memory.sp`` at every corner, and the planted fault ``no_plate_precharge``.
+   * - V2
+     - The LG gain changed where HG clips, by about 9 % at tt on the signed-off channel, so the
+       trim set a ratio 8 to 12 % away from the one that an HDR merge uses.
+     - Serious
+     - The HG plates are precharged again between the HG and the LG read. The LG read still
+       sees the HG signal through any coupling of hs_top to ls_bot, whose charge is fixed while
+       hs_top holds the HG signal, so the hold array is ordered to keep them apart
+       (0.289 fF before, 0.059 fF now).
+     - Rows ``lg_kink`` (within 0.5 %) and ``ratio_merge`` (within 1 % of 20) in the trim's
+       verification at every corner, and ``make lg-slope``.
+   * - V3
+     - The dark level moved from +2 mV (ff) to +44 mV (ss) through the read gates' channel
+       charge and the read stack's parasitics.
+     - Serious
+     - The x-side read gate of each pair (rx_h, rx_l) closes one tick before autozero opens,
+       and half-size dummies on both bottom plates give back the m-side gate's charge.
+     - Rows ``dark_hg`` and ``dark_lg`` (within 10 mV of X0) on ``bench/memory.sp`` at every
+       corner.
+   * - V4
+     - Offset sigma close to its limit, 2.4 mV of the HG sigma from the column level.
+     - Moderate
+     - The read timing of V3 leaves the output almost insensitive to the column level.
+     - ``cds_offset_hg`` and ``cds_offset_lg``, and ``make offset300`` in the offset notes.
+   * - V5
+     - A 20 mV step on vdd during a read moved out by 3.2 to 3.8 mV.
+     - Serious
+     - See the supply notes in the design failures.
+     - Row ``supply_read`` (at most 1 mV) on ``bench/supply.sp`` at every corner.
+   * - V6
+     - At ff and 1.89 V, code 0, the 99 % point of the full scale lay 1.41 % of full scale
+       below the line through the 5 and 50 % points.
+     - Moderate
+     - vref is 1.3 V instead of 1.2 V, so out stays in the amplifier's linear range at the top
+       of the LG range. The reported full scale is the smaller of the transfer limit and the
+       charge where out leaves that line by 1 %.
+     - Row ``lg_top`` at 1.71 and 1.89 V at every corner, and ``lg_full_scale``.
+   * - V7
+     - A start held high through a reset launched a frame, and a reset during valid gave a
+       falling edge that a receiver takes as a capture.
+     - Moderate
+     - Only a start edge seen while reset_n is high launches a frame. Reset clears valid at
+       once, and the datasheet asks the receiver to capture only while reset_n is high.
+     - ``seq_bench`` (two reset cases, 334 and 668 failures on the former sequencer).
+   * - V8
+     - The drawn cells cannot be placed as cells of a macro.
+     - Serious
+     - Not built yet: the hard macro with its pins, boundary and LEF.
+     - Listed in ``signoff/pending`` under the cells not drawn yet.
+   * - V9
+     - The model's LG read was 2 to 21 % off the transistors'.
+     - Moderate
+     - The model was refitted on the new read timing and is judged on its LG gain.
+     - Row ``model_lg_gain`` (within 3 %) at every corner.
+   * - W1
+     - After the read-timing repair the LG read still carries the HG signal through a coupling
+       that no budget held.
+     - Serious
+     - The HG precharge and the array order of V2.
+     - ``lg_kink`` on the whole channel with the extracted array.
+   * - W2
+     - A top-of-range row against the least-squares line could not fail on its own case.
+     - Serious
+     - The row judges the 99 % point against the line through the 5 and 50 % points. Judged at
+       99 % of the reported full scale it could not fail either, because that full scale ends
+       where the line is left by 1 % (-0.89 % on the former channel at ff and 1.89 V), so it
+       judges 99 % of the transfer limit, which is then the reported full scale.
+     - Row ``lg_top``, -1.41 % on the former channel at ff and 1.89 V.
+   * - W3
+     - X0, the top of the LG range and the dark level pull against each other.
+     - Serious
+     - With the read timing of V3 the dark level moves only 0.02 per volt of X0 minus the
+       column level, so X0 rose to 1.3 V.
+     - Rows ``dark_hg``, ``dark_lg``, ``lg_top`` and ``lg_full_scale``.
+   * - W4
+     - The new rows could take CI past its time on a 2-core machine.
+     - Serious
+     - The dark levels come from the memory deck, the kink and merge packets run in the trim's
+       verification, and no testbench discards a first frame any more.
+     - The seconds of each testbench that ``.ci/run`` prints, at most 10,000 s summed.
+   * - W5
+     - SN at the macro's edge had no budget.
+     - Moderate
+     - See the photodiode notes.
+     - ``c_sn`` on the drawn pixel and the trim at every corner.
