@@ -6,6 +6,7 @@
 * on sn and the charge is conserved exactly.
 .subckt pd_model sn tx vss packet=20000 t_exp0=0.05u t_exp1=0.25u t_soft=2n
 + tau=50n vpin=0.6 vmargin=0.2 vedge=10m gback=30u ctx=0.3f vtx={vdd/2} vtxhigh={0.95*vdd} wtx=20m
++ drain=1 drain_area=0.1218 drain_perimeter=1.42 cwire=0.15f
 .param qe=1.602176634e-19
 .param cunit={qe*1e5}
 .param vpacket={packet*1e-5}
@@ -44,4 +45,16 @@ Bflow flow vss V = (v(collected,vss)-v(moved,vss))*({gflow})
 
 * Couple tx to sn
 Ctx tx sn {ctx}
+
+* Load sn with the transfer gate's drain
+* The junction is the kit's n+ to p-well diode at the size of a minimum drain (0.42 um by
+* 0.29 um), and cwire is the wire from it to the pixel. Together they fill the 0.3 fF budget
+* for the load beyond the drawn pixel at the HG reset level, so that C_SN and the trim codes
+* include it. Both scale with ctx, because the drain belongs to the gate that ctx couples
+* through: a later packet of a multi-frame deck, which sets ctx to nothing, adds no second
+* drain. Set drain to 0 for a transfer into a known capacitor alone.
+.param drain_share={drain*ctx/0.3f}
+Xdrain vss sn sky130_fd_pr__diode_pw2nd_05v5 area={drain_area*drain_share}
++ perim={drain_perimeter*drain_share}
+Cwire sn vss {cwire*drain_share}
 .ends pd_model

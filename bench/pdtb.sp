@@ -7,8 +7,8 @@ Photodiode model transfer check
 * Storage nodes: a 20 ke- packet that fits and a 60 ke- packet that stops at 0.8 V
 Csn1 sn1 0 {csn}
 Csn2 sn2 0 {csn}
-Xpd1 sn1 tx 0 pd_model packet={small} ctx={ctx}
-Xpd2 sn2 tx 0 pd_model packet={large} ctx={ctx}
+Xpd1 sn1 tx 0 pd_model packet={small} ctx={ctx} drain=0
+Xpd2 sn2 tx 0 pd_model packet={large} ctx={ctx} drain=0
 
 * Precharge both nodes to vdd before each tx pulse
 Vpre pre 0 {vdd}

@@ -33,7 +33,7 @@ XMSF vdd sn col col sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.5
 XMK hdrt sn hdrt vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.54 fF of gate, pulls SN down by about 0.12 V; its junctions sit on hdrt, not on SN
 
 * storage and HDR capacitors
-XCSN sn vss sky130_fd_pr__cap_mim_m3_1 W=1.1 L=1.1 MF=1 $ 3.1 fF of the 6.4 fF C_SN, with the drawn SN wiring; sets the gain ratio near code 12 at tt and makes it follow the MIM corner
-XCHDR hdr vss sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1 $ 29.6 fF; with the drawn hdr wiring and trim plates it keeps 500 ke- at code 0 with MIM low and puts the ratio near code 10 at tt
+XCSN sn vss sky130_fd_pr__cap_mim_m3_1 W=1.0 L=1.0 MF=1 $ the smallest MIM, 2.6 fF of the 6.3 fF C_SN with the transfer gate's drain on SN; it makes the ratio follow the MIM corner
+XCHDR hdr vss sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 MF=1 $ 32 fF; with the drawn hdr wiring and trim plates it keeps 500 ke- at code 0 with MIM low and puts the ratio at code 16 at tt
 
 .ends dg_pixel

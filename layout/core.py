@@ -212,8 +212,8 @@ def pixel():
     w_gate_p, l_gate_p = 0.42, 0.5     # XMTP
     w_follower, l_follower = 2.0, 0.5  # XMSF
     w_kick, l_kick = 0.42, 0.15        # XMK
-    c_sn = 1.1                         # XCSN, W = L
-    c_hdr = 3.7                        # XCHDR, W = L
+    c_sn = 1.0                         # XCSN, W = L
+    c_hdr = 3.85                       # XCHDR, W = L
 
     cell = gdstk.Cell("dg_pixel")
 
