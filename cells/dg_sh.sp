@@ -34,8 +34,8 @@ XMB bot bon vb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=
 * In a read the reset plate sits on the x side of the stack, where the well junction and the
 * gate overlap of an off pfet carry a supply step onto it. An lvt pfet a tenth as wide as the
 * signal plates' keeps them small and still tracks the column at its reset level, where a
-* standard pfet is barely on at ss and -20 C. Its gate sits at vdd while it holds, far enough
-* above the plate to keep the lvt channel shut at 85 C.
+* standard pfet is barely on at ss and -20 C. While it holds, its gate sits at vdd, about
+* 0.6 V above the plate.
 .subckt dg_sh_sample_reset a b on onb vdd vss
 XMN a on b vss sky130_fd_pr__nfet_01v8 W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as in the signal plates' gate
 XMP a onb b vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so a tenth of the width tracks the reset level at ss and -20 C
@@ -52,9 +52,9 @@ XMB bot bon vb vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=
 * x-side read gate
 * A pfet alone in its own n-well on x, whose driver runs from x, so that neither its well nor
 * its gate sits on vdd while x is read. x stays between X0 and its read peak, so the pfet
-* conducts without the nfet half. Off, its gate sits at x, so the held reset plate leaks through
-* it only if it rises a threshold above x, and a standard pfet keeps that margin at the column's
-* highest reset level.
+* conducts without the nfet half. Off, its gate sits at x, so a held reset plate that differs
+* from x creeps toward it through the shut channel: a standard pfet keeps that within 0.7 mV over
+* the 100 us hold at ff and 85 C.
 .subckt dg_sh_xgate top x on vss
 XMN onb on vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5, it leaks from x while the other pair is read
 XMP onb on x x sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the gate at x while the pair is off
