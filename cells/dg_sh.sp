@@ -86,6 +86,16 @@ Xlr col lr_top lr_bot vb s_lr b_lr vdd vss dg_sh_cell_reset
 Xhr col hr_top hr_bot vb s_hr b_hr vdd vss dg_sh_cell_reset
 Xhs col hs_top hs_bot vb s_hs b_hs vdd vss dg_sh_cell
 Xls col ls_top ls_bot vb s_ls b_ls vdd vss dg_sh_cell
-Xrh x out hr_top hr_bot hs_top hs_bot rx_h rd_h vdd vss dg_sh_read
-Xrl x out lr_top lr_bot ls_top ls_bot rx_l rd_l vdd vss dg_sh_read
+
+* read-gate supply
+* The m-side gate conducts with its nfet gate on the driver's supply and its pfets' wells on
+* it, so a supply step during a read reaches node m through them. The read pairs' drivers and
+* gates therefore run from vdd through a low-pass of about 7 us, which passes a fifth of a
+* step within the 1 us to valid. The drivers draw about 25 nA on average, so the filtered
+* level sits about 25 mV under vdd.
+XRF vdd vread vss sky130_fd_pr__res_high_po w=0.35 l=975 $ about 1 Mohm, long enough to outlast a read
+XCF1 vss vread vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF of gate, inverted at vdd
+XCF2 vss vread vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second half, 6.8 pF in all
+Xrh x out hr_top hr_bot hs_top hs_bot rx_h rd_h vread vss dg_sh_read
+Xrl x out lr_top lr_bot ls_top ls_bot rx_l rd_l vread vss dg_sh_read
 .ends dg_sh

@@ -169,7 +169,7 @@ the rising edge of ``start``.
      - HG signal on C_HS
    * - 5
      - 45 to 63
-     - hdr asserted, second tx pulse
+     - hdr asserted, second tx pulse (0.7 us)
      - LG signal on C_LS
    * - 6
      - 63 to 113

@@ -288,3 +288,26 @@ constant, so about 22 e- stayed behind and moved into the next frame's HG read. 
 pulse now lasts 0.7 us, which leaves under 1 e-, and the same deck gives 0.6 e- at tt
 (0.7 e- at ss, 0.5 e- at ff). A photodiode with a slower transfer needs a longer second pulse
 in proportion.
+
+Supply steps through the read switches
+--------------------------------------
+
+A 20 mV step on vdd 0.1 us into a read moved out by 5.9 mV (tt) and 6.8 mV (ff) on the
+signed-off channel, of which 3.2 and 3.7 mV were the step's own share (``supply``, the rest
+was the first frame after power-up). Every device whose gate or well sits on vdd and whose
+channel or junction sits on a floating node of the read stack adds charge to that node when
+vdd steps. Moving each path onto a clean copy of vdd in a scratch netlist split the 3.2 mV at
+tt into the x-side read gate (1.08 mV), the reset plates' W 20 sampling pfets (0.85 mV), the
+amplifier, whose folding nodes follow vdd and reach x through the input pair's gate-drain
+overlap (0.67 mV), the m-side read gate (0.45 mV) and the rest (0.09 mV). The x-side gate is
+now a pfet alone in an n-well on x with a driver that runs from x, the reset plates' sampling
+pfets are lvt and W 2, and the amplifier has input cascodes. That gave 0.74 mV (tt), 0.71 mV
+(ss) and 0.84 mV (ff) on a channel with vref at 1.2 V and without the m-side dummies.
+
+On the whole channel, with vref at 1.3 V and the dummies, the same deck gave 1.27, 1.25 and
+1.40 mV. The dummy pfets' wells on vdd gave 0.17 mV of it, and raising vref from 1.2 to 1.3 V
+about 0.3 mV (scratch runs at tt). With the amplifier and bias on a clean supply 0.66 mV were
+left in the switches. Putting the m-side pfet and the dummy pfets in wells on their own plates
+made it worse (1.76 mV at tt) and moved the dark level to -12.4 mV at ss, because the wells
+load node m. The read pairs' drivers and gates now run from vdd through a low-pass of about
+7 us (1 Mohm of res_high_po and 6.8 pF of gate).

@@ -81,7 +81,7 @@ Signal    Asserted
 ========= =================================================
 rst       idle to 10, 63 to idle
 hdr       idle to 20, 45 to idle
-tx        30 to 35, 46 to 51
+tx        30 to 35, 46 to 53
 b_lr      1 to 7, 11 to 18
 s_lr      1 to 8, 12 to 19
 b_hr      1 to 7, 21 to 28, 87 to 93
