@@ -64,11 +64,14 @@ XMS top onb x x sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10
 * one read pair, reset on the x side and signal on the out side
 * The x-side gate has its own control, which closes while autozero still holds x, so the
 * amplifier supplies that gate's channel charge and the reset top plate's parasitic charge.
-.subckt dg_sh_read x out rtop rbot stop sbot rx rd vdd vss
-Xdr rd ron ronb vdd vss dg_sh_drv
+* The m-side gate and its dummies run from the filtered vread, because node m floats during
+* the read. The out-side gate sits on the amplifier's output and runs from vdd.
+.subckt dg_sh_read x out rtop rbot stop sbot rx rd vdd vread vss
+Xdr rd ron ronb vread vss dg_sh_drv
+Xdo rd oon oonb vdd vss dg_sh_drv
 Xtx rtop x rx vss dg_sh_xgate
-Xtm rbot sbot ron ronb vdd vss dg_sh_tg
-Xto stop out ron ronb vdd vss dg_sh_tg
+Xtm rbot sbot ron ronb vread vss dg_sh_tg
+Xto stop out oon oonb vdd vss dg_sh_tg
 
 * m-side charge cancellation
 * Node m floats, so the channel that the m-side gate draws from it as the read starts would
@@ -76,8 +79,8 @@ Xto stop out ron ronb vdd vss dg_sh_tg
 * way, give that charge back.
 XMDNR rbot ronb rbot vss sky130_fd_pr__nfet_01v8 W=1.25 L=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ half the m-side nfet, on the reset plate
 XMDNS sbot ronb sbot vss sky130_fd_pr__nfet_01v8 W=1.25 L=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ half the m-side nfet, on the signal plate
-XMDPR rbot ron rbot vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the m-side pfet, on the reset plate
-XMDPS sbot ron sbot vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the m-side pfet, on the signal plate
+XMDPR rbot ron rbot vread sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the m-side pfet, on the reset plate
+XMDPS sbot ron sbot vread sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the m-side pfet, on the signal plate
 .ends dg_sh_read
 
 .subckt dg_sh col x out vb s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls rx_h rd_h rx_l rd_l vdd vss
@@ -88,14 +91,20 @@ Xhs col hs_top hs_bot vb s_hs b_hs vdd vss dg_sh_cell
 Xls col ls_top ls_bot vb s_ls b_ls vdd vss dg_sh_cell
 
 * read-gate supply
-* The m-side gate conducts with its nfet gate on the driver's supply and its pfets' wells on
-* it, so a supply step during a read reaches node m through them. The read pairs' drivers and
-* gates therefore run from vdd through a low-pass of about 7 us, which passes a fifth of a
-* step within the 1 us to valid. The drivers draw about 25 nA on average, so the filtered
-* level sits about 25 mV under vdd.
-XRF vdd vread vss sky130_fd_pr__res_high_po w=0.35 l=975 $ about 1 Mohm, long enough to outlast a read
+* The m-side gate conducts with its nfet gate on the driver's supply, and its pfets' wells sit
+* on it, so a supply step during a read reaches node m through them. That driver, the gate and
+* its dummies run from vdd through a low-pass of about 7 us, which passes about a seventh of
+* a step within the 1 us to valid. The LG gain above the HG clip moves by about 0.005 % for
+* each mV that the filtered level loses, so the capacitor is large enough that a read's gate
+* charge takes only about 5 mV and the resistor small enough that the average draw takes about
+* as much.
+XRF vdd vread vss sky130_fd_pr__res_high_po w=0.35 l=322 $ about 330 kohm
 XCF1 vss vread vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF of gate, inverted at vdd
-XCF2 vss vread vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second half, 6.8 pF in all
-Xrh x out hr_top hr_bot hs_top hs_bot rx_h rd_h vread vss dg_sh_read
-Xrl x out lr_top lr_bot ls_top ls_bot rx_l rd_l vread vss dg_sh_read
+XCF2 vss vread vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XCF1
+XCF3 vss vread vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XCF1
+XCF4 vss vread vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XCF1
+XCF5 vss vread vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XCF1
+XCF6 vss vread vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XCF1, 20 pF in all
+Xrh x out hr_top hr_bot hs_top hs_bot rx_h rd_h vdd vread vss dg_sh_read
+Xrl x out lr_top lr_bot ls_top ls_bot rx_l rd_l vdd vread vss dg_sh_read
 .ends dg_sh

@@ -309,5 +309,24 @@ On the whole channel, with vref at 1.3 V and the dummies, the same deck gave 1.2
 about 0.3 mV (scratch runs at tt). With the amplifier and bias on a clean supply 0.66 mV were
 left in the switches. Putting the m-side pfet and the dummy pfets in wells on their own plates
 made it worse (1.76 mV at tt) and moved the dark level to -12.4 mV at ss, because the wells
-load node m. The read pairs' drivers and gates now run from vdd through a low-pass of about
-7 us (1 Mohm of res_high_po and 6.8 pF of gate).
+load node m. The m-side gate, its dummies and their driver now run from vdd through a
+low-pass of about 7 us in dg_sh, and the out-side gate, which sits on the amplifier's output,
+has its own driver on vdd. With 1 Mohm and 6.8 pF the filtered level sat about 25 mV under vdd
+and fell by about 22 mV at each read, and the LG slope above the HG clip rose against the one
+below it by 0.44 % at tt and 0.54 % at ff, against 0.23 % without the filter (scratch runs and
+``trim``). The kink grows by about 0.005 % for each mV that the gates lose. With 330 kohm and
+20 pF of gate the same runs give 0.28 % (tt), 0.31 % (ss) and 0.35 % (ff), and the supply
+step moves out by 0.66 mV (tt) and 0.73 mV (ff) (``supply``, ``trim``).
+
+SN read on a switching edge
+---------------------------
+
+After the supply fix the noise testbench printed 204 e- moved on SN between the HG samples of
+a dark frame at ff. It read SN as the top-plate switches opened, and the reset plates' gate
+now differs from the signal plates', so each kicks the column and, through the follower, SN
+by a different amount (4 and 14 mV at ff) without moving charge onto SN. SN is now read as the
+bottom-plate switch opens, one tick earlier, which gives 56.7 e- at ff and 48.3 e- at tt
+(``noise``). That is still over the 50 e- of ``sn_charge`` at ff, against 18 e- on the signed-off
+channel. A kick-down gate of L 0.25 instead of 0.15, which holds SN 155 mV under vdd at ff,
+gave 52.4 e- (scratch copy of the project), and raised C_SN at ss to 7.46 fF against the 7.5 fF
+of ``c_sn``, so it was not kept. The row stands on the pending list.

@@ -131,14 +131,17 @@ def spectrum(header, netlist, phase, folder, sn_level):
 def sn_measures(frames):
     """Return meas lines for SN at the end of the HG reset and HG signal samples of each frame.
 
-    The plate precharges also pulse s_hr and s_hs, at the start of the frame and after the HG
-    read. Their first pulse ends 0.85 us after the start pulse and the HG reset sample 2.95 us
-    after it, so each frame's edges are searched from 1.6 us on."""
+    SN is read as each bottom-plate switch opens, one tick before its top-plate switch. The
+    top-plate switch's opening kicks the column and, through the follower, SN by a few mV that
+    differ between the reset and signal plates' gates, and it moves no charge onto SN. The plate
+    precharges also pulse b_hr and b_hs, at the start of the frame and after the HG read. Their
+    first pulse ends 0.75 us after the start pulse and the HG reset sample 2.85 us after it, so
+    each frame's edges are searched from 1.6 us on."""
     lines = []
     for number in range(1, frames + 1):
         after = frame.START + (number - 1) * frame.PERIOD + SAMPLES_AFTER
-        lines += [f"meas tran snr{number} find v(sn) when v(s_hr)=0.9 fall=1 td={after:.4g}",
-                  f"meas tran sns{number} find v(sn) when v(s_hs)=0.9 fall=1 td={after:.4g}"]
+        lines += [f"meas tran snr{number} find v(sn) when v(b_hr)=0.9 fall=1 td={after:.4g}",
+                  f"meas tran sns{number} find v(sn) when v(b_hs)=0.9 fall=1 td={after:.4g}"]
     return lines
 
 

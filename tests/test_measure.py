@@ -184,8 +184,8 @@ def test_moved_electrons_needs_a_falling_sn():
 def test_sn_measures_use_each_frame_sample_edge():
     lines = noise.sn_measures(2)
     # the search starts past each frame's precharge, inside its LG reset step
-    assert "meas tran snr1 find v(sn) when v(s_hr)=0.9 fall=1 td=2.9e-06" in lines
-    assert "meas tran sns2 find v(sn) when v(s_hs)=0.9 fall=1 td=1.49e-05" in lines
+    assert "meas tran snr1 find v(sn) when v(b_hr)=0.9 fall=1 td=2.9e-06" in lines
+    assert "meas tran sns2 find v(sn) when v(b_hs)=0.9 fall=1 td=1.49e-05" in lines
 
 
 def test_noise_controls_drive_every_switch_of_the_channel():

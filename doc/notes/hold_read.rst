@@ -1,0 +1,98 @@
+Hold-and-read path
+==================
+
+The four hold capacitors and their switches must carry nothing from one frame to the next or
+from the HG read to the LG read. This note describes how the sequence and the switches keep
+them clean, and records the rows that judge it, first on the signed-off channel and then on
+the present one.
+
+Design
+------
+
+Every frame starts from the same plates. While rst holds the column at its reset level in
+step 1, every bottom-plate switch closes from tick 1 to 7 and every top-plate switch from
+tick 1 to 8, so each top plate sits at the column and each bottom plate at vb before the LG
+reset is sampled. The first frame after power-up therefore reads like every other.
+
+For each read, the pair's x-side gate (rx_h or rx_l) closes one tick before autozero opens.
+The amplifier then supplies that gate's channel charge and moves the reset top plate to X0,
+so the read depends only on the charge that the two bottom plates hold. The m-side gate
+closes with rd_h or rd_l, one tick after autozero opens. Node m floats then, so half-size
+dummies on each bottom plate, switched the other way, give back its channel charge.
+
+The LG read depends on the charge that lr_bot holds from the end of the LG reset sample and
+that ls_bot holds from the end of the LG signal sample. Any net that couples to them and
+stands at another level at the LG read moves the LG result. The HG plates are precharged
+again between the two reads (ticks 87 to 94), so every HG net is back at its level of the
+LG reset sample. hs_top still held the HG signal when ls_bot was isolated, so the hold array
+keeps hs_top and ls_bot apart (0.059 fF extracted), and each 0.1 fF between them would move
+the LG gain below the HG clip by about 0.4 %.
+
+The photodiode keeps a share exp(-t / tau) of the charge that the second transfer pulse
+moves. The pulse lasts 0.7 us, so with the bench model's 50 ns a 520 ke- frame leaves under
+1 e- for the next one.
+
+The x-side gate is a pfet alone in an n-well on x, driven from x, and the reset plates'
+sampling pfets are lvt and narrow, so no vdd junction or gate sits on x during a read. The
+amplifier has input cascodes, so its folding nodes, which follow vdd, no longer reach x
+through the input pair's gate-drain overlap. The read pairs' drivers, and the wells of the
+pfets on node m, run from vdd through a low-pass of about 7 us (1 Mohm of res_high_po and
+6.8 pF of gate in dg_sh).
+
+vref is 1.3 V. With the read timing above, the dark level moves only about 0.02 per volt of
+X0 minus the column's reset level, and the higher X0 keeps the LG output inside the
+amplifier's linear range up to the transfer limit at ff and 1.89 V.
+
+Rows
+----
+
+Every row below is the project's own, in ``signoff/dualgain.toml``, judged at every corner.
+Its testbench was first run on the signed-off channel, where the review found the fault.
+
+============== ================= ============================================== =============
+Row            Limit             Testbench and figure                           Frames
+============== ================= ============================================== =============
+frame_memory_hg within 5 e-      ``memory``: dark, 520 ke-, dark and 20 ke-     4
+                                 frames in one transient, HG of the third
+                                 frame minus the first, over the HG gain of
+                                 the fourth
+frame_memory_lg within 100 e-    the same for LG, over the LG gain of the       (same)
+                                 second frame
+dark_hg,       within 10 mV      out minus X0 in the first frame of             (same)
+dark_lg                          ``memory``
+lg_kink        within 0.5 %      ``trim``: LG slope from 60 to 150 ke- against  2 more in the
+                                 5 to 25 ke- at the verified code, 27 C, 1.8 V  verification
+ratio_merge    within 1 % of 20  ``trim``: HG slope from 5 to 25 ke- over LG    1 more
+                                 slope from 150 to 400 ke-, same run
+supply_read    at most 1 mV      ``supply``: a 20 mV vdd step 0.1 us into the   3
+                                 HG read and into the LG read against a plain
+                                 frame, the larger
+lg_top         within 1 % FS     ``lgfs``: 99 % point of the transfer limit     1 more, at two
+                                 against the line through 5 and 50 %, code 0,   supplies
+                                 1.71 and 1.89 V
+============== ================= ============================================== =============
+
+The row lg_top was first written on the 99 % point of the reported full scale. Because that
+full scale ends where the line is left by 1 %, the row could not fail (-0.89 % on the
+signed-off channel at ff and 1.89 V), so it judges the transfer limit, which is then the
+reported full scale.
+
+The first figures below come from the signed-off channel (commit 19afcf2 with the new
+testbenches), extracted core, by ``signoff sim signoff/dualgain.toml BENCH --corner C``.
+
+=================== ============= ============= =============
+Figure              tt            ss            ff
+=================== ============= ============= =============
+memory_hg_e         318           247           330
+memory_lg_e         4545          2528          4931
+dark_hg_mv          27.1          44.4          2.4
+dark_lg_mv          0.8           25.8          -31.5
+lg_kink_pct         9.51          not run       not run
+ratio_merge         18.32         not run       not run
+supply_read_mv      5.94          not run       6.83
+transfer_top_dev    not run       not run       -1.41 (1.89 V)
+=================== ============= ============= =============
+
+The kink and merge figures at tt come from the trim with its discarded dark frame put back,
+as the signed-off trim ran. supply_read includes the first-frame difference of that channel,
+and its step's own share was 3.17 mV (tt) and 3.74 mV (ff).
