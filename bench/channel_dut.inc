@@ -13,7 +13,7 @@ Vvdd vdd_source 0 PWL(0 {vdd}
 + {supply_second} {vdd} {supply_second+supply_edge} {vdd+supply_step}
 + {supply_second+supply_hold} {vdd+supply_step} {supply_second+supply_hold+supply_edge} {vdd})
 Rvdd vdd_source vdd 1
-Vvref vref_source 0 1.3
+Vvref vref_source 0 1.22
 Rvref vref_source vref 100
 Vvb vb_source 0 0.35
 Rvb vb_source vb 100

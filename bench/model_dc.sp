@@ -17,7 +17,7 @@ Rhdr hdr vdd 1G
 * amplifier in open loop on its own bias, az open, out on the next stage
 Xbias_amp vbn_amp vbp_amp vcn_amp vcp_amp vbcol_amp vdd 0 dg_bias
 Xcds x out vref low vbn_amp vbp_amp vcn_amp vcp_amp vdd 0 dg_cds
-Vvref vref_source 0 1.3
+Vvref vref_source 0 1.22
 Rvref vref_source vref 100
 Vx x_source 0 1.2
 Rx x_source x 1k

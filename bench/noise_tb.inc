@@ -4,7 +4,7 @@
 
 * supply and references
 Vvdd vdd 0 {vdd}
-Vvref vref_s 0 dc 1.3 ac 1
+Vvref vref_s 0 dc 1.22 ac 1
 Rvref vref_s vref 100
 Vvb vb_s 0 0.35
 Rvb vb_s vb 100

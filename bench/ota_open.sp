@@ -7,7 +7,7 @@ Amplifier open-loop check
 
 * supply and references
 Vdd vdd 0 {vdd}
-Vref_src vref_src 0 1.3
+Vref_src vref_src 0 1.22
 Rref vref_src vref 1k
 
 * unity gain

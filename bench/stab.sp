@@ -10,7 +10,7 @@ CDS loop stability
 * The read gates' resistance follows the levels of the stack, so the read loop is broken at
 * several output levels. Rhold and Rset (1 Gohm each, far below the loop's band) hold x at its
 * autozero level and out at 2 X0 - v(set). Rm holds node m at its settled level X0 + vb - V_R,
-* taken at 0.6 V, the top of what the frame's reads give (ss) and the weaker end for its nfet.
+* taken at 0.55 V, the top of what the frame's reads give (ss) and the weaker end for its nfet.
 .subckt read_loop inj set vref_src vb_src col_src on_src off_src vdd
 Rref vref_src vref 1k
 Rvb vb_src vb 1k
@@ -30,7 +30,7 @@ Xrep x vref rep vbn vbp vcn vcp vdd 0 dg_cds_ota
 Rrep rep vref_src 1meg
 Rhold x out 1G
 Rset x set 1G
-Vm m_level 0 0.6
+Vm m_level 0 0.55
 Rm hr_bot m_level 1G
 Lbrk x inn 1G
 Cinj inj inn 1
@@ -39,7 +39,7 @@ Cinj inj inn 1
 * supply and references
 * Each copy takes them through its own source resistance, so that no copy loads another.
 Vdd vdd 0 {vdd}
-Vref_src vref_src 0 1.3
+Vref_src vref_src 0 1.22
 Vvb_src vb_src 0 0.35
 Vcol_src col_src 0 1.3
 Von on_src 0 {vdd}
@@ -67,25 +67,25 @@ Xcaps_az lr_top_az lr_bot_az hr_top_az hr_bot_az hs_top_az hs_bot_az ls_top_az l
 XCL_az out_az 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 Xrep_az x_az vref_az rep_az vbn_az vbp_az vcn_az vcp_az vdd 0 dg_cds_ota
 Rrep_az rep_az vref_src 1meg
-Vm_az m_level_az 0 0.6
+Vm_az m_level_az 0 0.55
 Rm_az hr_bot_az m_level_az 1G
 Lbrk_az x_az inn_az 1G
 Cinj_az inj inn_az 1
 
 * read phase at out levels from 0.3 to 1.5 V in steps of 0.1 V
-Vset1 set1 0 2.30
-Vset2 set2 0 2.20
-Vset3 set3 0 2.10
-Vset4 set4 0 2.00
-Vset5 set5 0 1.90
-Vset6 set6 0 1.80
-Vset7 set7 0 1.70
-Vset8 set8 0 1.60
-Vset9 set9 0 1.50
-Vset10 set10 0 1.40
-Vset11 set11 0 1.30
-Vset12 set12 0 1.20
-Vset13 set13 0 1.10
+Vset1 set1 0 2.14
+Vset2 set2 0 2.04
+Vset3 set3 0 1.94
+Vset4 set4 0 1.84
+Vset5 set5 0 1.74
+Vset6 set6 0 1.64
+Vset7 set7 0 1.54
+Vset8 set8 0 1.44
+Vset9 set9 0 1.34
+Vset10 set10 0 1.24
+Vset11 set11 0 1.14
+Vset12 set12 0 1.04
+Vset13 set13 0 0.94
 Xrd1 inj set1 vref_src vb_src col_src on_src off_src vdd read_loop
 Xrd2 inj set2 vref_src vb_src col_src on_src off_src vdd read_loop
 Xrd3 inj set3 vref_src vb_src col_src on_src off_src vdd read_loop

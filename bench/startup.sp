@@ -10,7 +10,7 @@ Bias start-up under supply ramps
 .subckt biased_channel vdd vbn vbp
 Xbias vbn vbp vcn vcp vbcol vdd 0 dg_bias
 Vamp vdd vdd_amp 0
-Vref vref_src 0 1.3
+Vref vref_src 0 1.22
 Rref vref_src vref 1k
 Raz vdd az 1k
 Xcds x out vref az vbn vbp vcn vcp vdd_amp 0 dg_cds

@@ -57,7 +57,7 @@ The channel (``cells/dg_channel.sp``) has the following pins.
    * - vref
      - input
      - reference
-     - Amplifier reference, 1.3 V from outside. It sets X0.
+     - Amplifier reference, 1.22 V from outside. It sets X0.
    * - vb
      - input
      - reference
@@ -199,10 +199,11 @@ edge after ``reset_n`` rises, then raise it to start a frame.
 Operation
 ---------
 
-Supply the channel with vdd between 1.71 and 1.89 V, and give it vref (1.3 V) and vb
+Supply the channel with vdd between 1.71 and 1.89 V, and give it vref (1.22 V) and vb
 (0.35 V) from low-impedance sources. The channel works from -20 to 85 C. Set the trim code on
 t0 to t4, run the 10 MHz clock and release ``reset_n``. The bias starts by itself. Wait for it
-to settle (the ``bias_startup`` row below) before the first start pulse.
+to settle (the ``bias_startup`` row below), and 35 us after power-up for the filtered supply of
+the read gates (a time constant of about 7 us), before the first start pulse.
 
 Each start pulse runs one frame. Sample ``out`` on the falling edge of ``valid_h`` for the HG
 result and on the falling edge of ``valid_l`` for the LG result. The signal is X0 minus out,

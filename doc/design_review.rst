@@ -210,17 +210,23 @@ last column names the row or testbench that now covers it. Rows whose name start
      - The read timing of V3 leaves the output almost insensitive to the column level.
      - ``cds_offset_hg`` and ``cds_offset_lg``, and ``make offset300`` in the offset notes.
    * - V5
-     - A 20 mV step on vdd during a read moved out by 3.2 to 3.8 mV.
+     - A 20 mV step on vdd during a read moved out by 3.2 mV (tt) and 3.7 mV (ff).
      - Serious
-     - See the supply notes in the design failures.
+     - The path was split by moving each device onto a clean copy of vdd: the x-side gate,
+       the reset plates' sampling pfets, the amplifier's folding nodes through the input
+       pair's overlap, and the m-side gate. The x-side gate is a pfet in an n-well on x with
+       its driver on x, the reset plates' sampling pfets are lvt and W 2, the amplifier has
+       input cascodes, and the m-side gate and its dummies run from a 330 kohm and 20 pF
+       low-pass of vdd.
      - Row ``supply_read`` (at most 1 mV) on ``bench/supply.sp`` at every corner.
    * - V6
      - At ff and 1.89 V, code 0, the 99 % point of the full scale lay 1.41 % of full scale
        below the line through the 5 and 50 % points.
      - Moderate
-     - vref is 1.3 V instead of 1.2 V, so out stays in the amplifier's linear range at the top
-       of the LG range. The reported full scale is the smaller of the transfer limit and the
-       charge where out leaves that line by 1 %.
+     - vref is 1.22 V instead of 1.2 V, which leaves out room at the top of the LG range at
+       1.89 V while x stays low enough during a large LG read at 1.71 V. The reported full
+       scale is the smaller of the transfer limit and the charge where out leaves that line by
+       1 %.
      - Row ``lg_top`` at 1.71 and 1.89 V at every corner, and ``lg_full_scale``.
    * - V7
      - A start held high through a reset launched a frame, and a reset during valid gave a
@@ -257,7 +263,7 @@ last column names the row or testbench that now covers it. Rows whose name start
      - X0, the top of the LG range and the dark level pull against each other.
      - Serious
      - With the read timing of V3 the dark level moves only 0.02 per volt of X0 minus the
-       column level, so X0 rose to 1.3 V.
+       column level, so X0 is set by the top of the LG range alone (1.22 V).
      - Rows ``dark_hg``, ``dark_lg``, ``lg_top`` and ``lg_full_scale``.
    * - W4
      - The new rows could take CI past its time on a 2-core machine.
@@ -268,5 +274,8 @@ last column names the row or testbench that now covers it. Rows whose name start
    * - W5
      - SN at the macro's edge had no budget.
      - Moderate
-     - See the photodiode notes.
+     - The bench photodiode carries the transfer gate's drain (the kit's n+ to p-well diode of
+       a minimum drain and 0.15 fF of wire, 0.3 fF in all). The MIM of SN went from W = L =
+       1.1 to 1.0 um and C_HDR0 from 3.7 to 3.85 um, so c_sn is 7.11 fF at ss and the trim
+       picks codes 11 (ss), 14 (tt) and 18 (ff).
      - ``c_sn`` on the drawn pixel and the trim at every corner.

@@ -330,3 +330,16 @@ bottom-plate switch opens, one tick earlier, which gives 56.7 e- at ff and 48.3 
 channel. A kick-down gate of L 0.25 instead of 0.15, which holds SN 155 mV under vdd at ff,
 gave 52.4 e- (scratch copy of the project), and raised C_SN at ss to 7.46 fF against the 7.5 fF
 of ``c_sn``, so it was not kept. The row stands on the pending list.
+
+LG full scale lost at ff and 1.71 V
+-----------------------------------
+
+The first whole sign-off of the repaired read path gave an LG full scale of 471 ke- at ff and
+1.71 V against 500 ke-, because the LG output at code 0 fell 2.09 % of full scale under the
+line at the transfer limit (540 ke-), and lg_top printed -1.83 %. It had been -0.56 % on the
+signed-off channel. With vref at 1.3 V, x rises to about 1.67 V during the largest LG reads,
+and the gate of the new input cascodes, which sits about 0.8 V above the tail, then runs out
+of headroom at 1.71 V, so the pair loses its gain until x comes back. Holding the x-side
+gate's off level at the filtered supply instead of x gave -1.54 %, vref at 1.25 V -0.97 %,
+and vref at 1.2 V -0.58 % but -0.98 % at 1.89 V. vref is now 1.22 V, which gives -0.70 % at
+1.71 V and -0.80 % at 1.89 V (scratch runs of the full-scale check frames, extracted core).

@@ -39,9 +39,13 @@ through the input pair's gate-drain overlap. The read pairs' drivers, and the we
 pfets on node m, run from vdd through a low-pass of about 7 us (1 Mohm of res_high_po and
 6.8 pF of gate in dg_sh).
 
-vref is 1.3 V. With the read timing above, the dark level moves only about 0.02 per volt of
-X0 minus the column's reset level, and the higher X0 keeps the LG output inside the
-amplifier's linear range up to the transfer limit at ff and 1.89 V.
+vref is 1.22 V. With the read timing above, the dark level moves only about 0.02 per volt of
+X0 minus the column's reset level, so X0 is set by the top of the LG range alone. At ff and
+1.89 V a low X0 leaves too little room under out at the top of the range, and at ff and
+1.71 V a high X0 lets x rise during a large LG read until the input cascodes' bias runs out of
+headroom. At code 0 the 99 % point of the transfer limit lies -0.98 and -0.58 % of full scale
+off the line at 1.89 and 1.71 V with vref at 1.2 V, -0.75 and -1.83 % at 1.3 V and -0.80 and
+-0.70 % at 1.22 V (scratch runs of the full-scale check frames, extracted core).
 
 Rows
 ----

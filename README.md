@@ -20,7 +20,7 @@ to 20. The pixel follows the dual-gain voltage-sampling pixel of the EuroCMOSHF 
                   to vdd         |              ^                 |
                                 hdr --[dg_trim] |             [dg_cds] --> out
                                C_HDR0           +--- dg_bias -----+
-  dg_seq (10 MHz): rst hdr tx s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls az rd_h rd_l valid_h valid_l
+  dg_seq (10 MHz): rst hdr tx s_lr s_hr s_hs s_ls b_lr b_hr b_hs b_ls az rx_h rd_h rx_l rd_l valid_h valid_l
 ```
 
 | Cell | Contents | View |
@@ -30,7 +30,7 @@ to 20. The pixel follows the dual-gain voltage-sampling pixel of the EuroCMOSHF 
 | dg_trim | the switches and idle holders of the trim plates, idle plates held at vdd during reset | schematic |
 | dg_colbias | one W 100 / L 8 nfet sink of 5 uA | schematic |
 | dg_sh_caps | four 0.5 pF MIM hold capacitors, each four units in common centroid, with a ring of dummies | drawn |
-| dg_sh | top-plate, bottom-plate and read switches with their drivers | schematic |
+| dg_sh | top-plate, bottom-plate and read switches with their drivers, the x-side read gates in n-wells on x, the m-side charge dummies and the m-side gates' filtered supply | schematic |
 | dg_cds | folded-cascode OTA with nfet input pair and its autozero switch | schematic |
 | dg_bias | constant-gm reference on res_high_po with start-up, and the mirrors | schematic |
 | dg_seq | the frame sequencer, synthesisable SystemVerilog, placed and routed by the kit's stock flow on sky130hd | RTL |
