@@ -100,3 +100,24 @@ transfer_top_dev    not run       not run       -1.41 (1.89 V)
 The kink and merge figures at tt come from the trim with its discarded dark frame put back,
 as the signed-off trim ran. supply_read includes the first-frame difference of that channel,
 and its step's own share was 3.17 mV (tt) and 3.74 mV (ff).
+
+The same rows on the present channel, from the CI run of commit 2149815 (extracted core,
+vref at 1.22 V), are below. The trim verified codes 14 (tt), 11 (ss) and 18 (ff).
+
+=================== ============= ============= =============
+Figure              tt            ss            ff
+=================== ============= ============= =============
+memory_hg_e         0.51          0.54          0.49
+memory_lg_e         -4.0          -3.7          -10.9
+dark_hg_mv          -1.75         -1.95         -1.73
+dark_lg_mv          0.00          -1.46         -0.01
+lg_kink_pct         0.28          0.30          0.34
+ratio_merge_err_pct -0.22         -0.52         -0.09
+supply_read_mv      0.40          0.43          0.46
+lg_top, 1.71 V      -0.10         0.06          -0.70
+lg_top, 1.89 V      -0.41         -0.17         -0.80
+=================== ============= ============= =============
+
+Without the precharge (the planted fault ``no_plate_precharge``) the memory deck gave
+-16.7 e- (tt), 33.8 e- (ss) and -20.7 e- (ff) of HG memory and -1.8, -0.9 and -1.1 ke- of LG
+memory, with vref at 1.3 V and before the supply repair.

@@ -50,70 +50,85 @@ The pictures are made by `make layout-png`.
 
 | Row | Limit | Result (worst) | Where | Source |
 |---|---|---|---|---|
-| lg_full_scale | at least 500 ke- | 528 ke- | ff, 1.71 V | extracted core |
-| lg_inl | at most 1 % FS | 0.38 % FS | ff | extracted core |
-| hg_noise | at most 25 e- rms | 17.9 e- rms (estimate) | ff | extracted core |
-| ratio_trimmed | at most 1 % | 0.43 % | tt, 27 C, 1.8 V | extracted core |
-| ratio_held | at most 2 % | 1.55 % | ff, -20 C, 1.89 V | extracted core |
-| cds_settling | at most 2 us | 0.83 us | ss, -20 C | extracted core |
-| cds_offset_hg | sigma at most 3 mV | 2.32 mV | tt, 30 samples | extracted core |
-| cds_offset_lg | sigma at most 3 mV | 1.88 mV | tt, 30 samples | extracted core |
-| power | at most 0.25 mW | 0.063 mW | tt | extracted core |
-| model_hg_gain | at most 3 % | 0.72 % | ss | model against extracted core |
-| function_tt | 16 to 24 | 19.48 | tt | extracted core |
-| function | 16 to 24 | 18.91 | ff | extracted core |
-| cds_stability | at least 60 deg | 65.8 deg | ss | extracted core |
-| bias_startup | at most 10 us | 2.38 us | ss | schematic |
+| lg_full_scale | at least 500 ke- | 540 ke- | ff, 1.71 V | extracted core |
+| lg_inl | at most 1 % FS | 0.20 % FS | ff | extracted core |
+| hg_noise | at most 25 e- rms | 19.0 e- rms (estimate) | ff | extracted core |
+| ratio_trimmed | at most 1 % | 0.19 % | ff, 27 C, 1.8 V | extracted core |
+| ratio_held | at most 2 % | 0.54 % | ff, 85 C, 1.89 V | extracted core |
+| cds_settling | at most 2 us | 0.80 us | ss, -20 C | extracted core |
+| cds_offset_hg | sigma at most 3 mV | 0.96 mV | tt, 30 samples | extracted core |
+| cds_offset_lg | sigma at most 3 mV | 0.92 mV | tt, 30 samples | extracted core |
+| power | at most 0.25 mW | 0.065 mW | tt | extracted core |
+| model_hg_gain | at most 3 % | 0.15 % | ff | model against extracted core |
+| function_tt | 16 to 24 | 20.29 | tt | extracted core |
+| function | 16 to 24 | 20.80 | ss | extracted core |
+| cds_stability | at least 60 deg | 65.5 deg | ss | extracted core |
+| bias_startup | at most 10 us | 2.40 us | ss | schematic |
 | seq_bench | 0 failed checks | 0 | | RTL and model in Icarus |
 | seq_reset | 0 unknown outputs | 0 | | RTL in Icarus |
 | seq_route | 0 violations | 0 | slow and fast | stock flow on sky130hd |
-| seq_setup_slack | at least 0 ns | 76.8 ns | slow and fast, 5 % derate | stock flow on sky130hd |
-| seq_hold_slack | at least 0 ns | 0.23 ns | slow and fast, 5 % derate | stock flow on sky130hd |
-| dynamic_range (stretch) | at least 88 dB | 90.8 dB | ff | model |
-| hold_droop (stretch) | at most 2 mV | 0.20 mV | ff, 85 C | extracted core |
-| sn_charge (own) | within 50 e- | 18.0 e- | ff | extracted core |
+| seq_setup_slack | at least 0 ns | 75.8 ns | slow and fast, 5 % derate | stock flow on sky130hd |
+| seq_hold_slack | at least 0 ns | 0.26 ns | slow and fast, 5 % derate | stock flow on sky130hd |
+| dynamic_range (stretch) | at least 88 dB | 90.1 dB | ff | model |
+| hold_droop (stretch) | at most 2 mV | 1.68 mV | ff, 85 C | extracted core |
+| frame_memory_hg (own) | within 5 e- | 0.54 e- | ss | extracted core |
+| frame_memory_lg (own) | within 100 e- | -10.9 e- | ff | extracted core |
+| dark_hg, dark_lg (own) | within 10 mV of X0 | -1.95, -1.46 mV | ss | extracted core |
+| lg_kink (own) | within 0.5 % | 0.34 % | ff, 27 C, 1.8 V | extracted core |
+| ratio_merge (own) | within 1 % of 20 | -0.52 % | ss, 27 C, 1.8 V | extracted core |
+| supply_read (own) | at most 1 mV | 0.46 mV | ff | extracted core |
+| lg_top (own) | within 1 % FS | -0.80 % FS | ff, 1.89 V | extracted core |
+| model_lg_gain (own) | at most 3 % | 2.91 % | ff | model against extracted core |
+| sn_charge (own) | within 50 e- | **56.7 e-, unmet, pending** | ff | extracted core |
 | trim_plate_floor (own) | at least 0 V | 0.89 V | ss | extracted core |
-| read_m_high (own) | at most 1.45 V | 1.03 V | ss | extracted core |
-| read_m_low (own) | at least 0 V | 0.29 V | ss | extracted core |
-| read_x_high (own) | at most 0.3 V over vdd | -0.15 V | ss | extracted core |
+| read_m_high (own) | at most 1.45 V | 1.06 V | ss | extracted core |
+| read_m_low (own) | at least 0 V | 0.22 V | ff | extracted core |
+| read_x_high (own) | at most 0.3 V over vdd | -0.11 V | ss | extracted core |
 | sink_saturation (own) | at most 0.12 V | 0.115 V | ff | extracted core |
 | sink_drain_margin (own) | at least 0 V | 0.091 V | ss | extracted core |
 | pd_transfer (own) | at most 0.1 % | 0.005 % | every corner | bench model |
 | pd_stop (own) | 0.79 to 0.81 V | 0.800 V | every corner | bench model |
 | trim_step_min (own) | at least 0.5 % of 114 fF | 0.80 % | ff | extracted core |
 | trim_step_max (own) | at most 1.5 % of 114 fF | 1.22 % | ss | extracted core |
-| c_sn (own, drawn core) | 5.0 to 7.5 fF | 7.37 fF | ss | extracted |
-| core_trim_step_min, _max (own) | 0.5 to 1.5 % of code 16 | 0.88 to 1.19 % | ss, ff | extracted |
-| the same, 30 mismatch samples | 0.5 to 1.5 % of code 16 | 0.85 to 1.21 % | tt | extracted |
-| hold_m_hg, hold_m_lg (own) | at most 30 fF | 24.6, 25.6 fF | every corner | extracted |
-| hold_top_hr, _hs, _lr, _ls (own) | at most 10 fF | 7.9 to 9.2 fF | every corner | extracted |
+| c_sn (own, drawn core) | 5.0 to 7.5 fF | 7.11 fF | ss | extracted |
+| core_trim_step_min, _max (own) | 0.5 to 1.5 % of code 16 | 0.86 to 1.16 % | ss, ff | extracted |
+| the same, 30 mismatch samples | 0.5 to 1.5 % of code 16 | 0.83 to 1.18 % | tt | extracted |
+| hold_m_hg, hold_m_lg (own) | at most 30 fF | 27.8, 24.5 fF | every corner | extracted |
+| hold_top_hr, _hs, _lr, _ls (own) | at most 10 fF | 8.2 to 9.1 fF | every corner | extracted |
 
-The figures come from one `bash .ci/run` on a fresh clone of commit 51b8c98 with an empty
-HOME (8 cores, 1097 s), which ran `signoff run` on both configurations side by side: both
-`signoff/dualgain.toml` and `signoff/dualgain_core.toml` ended in SIGNOFF PASS. CI prints
-the seconds of each testbench at its end. "Extracted core" means the whole-channel
+The figures come from one `bash .ci/run` on a fresh clone of commit 2149815 with an empty
+HOME (8 cores, 2029 s on a machine that ran about a quarter slower than earlier in the day),
+which ran `signoff run` on both configurations side by side. `signoff/dualgain_core.toml`
+ended in SIGNOFF PASS and `signoff/dualgain.toml` in SIGNOFF OPEN: every row was met except
+`sn_charge`, which is on the pending list with its attempts. The trim picked codes 11 (ss),
+14 (tt) and 18 (ff). The run before it, on the same channel with vref at 1.3 V, took 1277 s
+and about 7,600 s summed over the testbenches (11,100 s in the run above); it missed
+`lg_full_scale` (471 ke-) and `lg_top` (-1.83 %) at ff and 1.71 V, which set vref at 1.22 V.
+CI prints the seconds of each testbench at its end. "Extracted core" means the whole-channel
 testbenches with dg_pixel, dg_trim_caps and dg_sh_caps from their extracted layouts
 (capacitance only) and the other cells from their schematics. "Extracted" means the drawn
 cells alone, with DRC clean in KLayout and Magic and LVS matched. signoff's own table calls
 every row whose netlist mixes extracted and schematic cells "met on the schematic". The noise
 figure is an estimate from .noise, kT/C and the shot noise of the charge moved on SN, because
-ngspice has no periodic noise analysis. The model row compares the real-number model, whose
+ngspice has no periodic noise analysis. The model rows compare the real-number model, whose
 parameters come from block simulations of the same netlist at the same corner, with the HG
-gain of the transistors. All seven planted faults were caught: four in the circuits
+and LG gains of the transistors. All eight planted faults were caught: four in the circuits
 (`bottom_plates_on_vref`, `out_load_in_picofarads`, `startup_gate_on_vss` and
 `sink_copy_narrow`, the last of which also moves the model), one in the layout
-(`dummy_ring_on_hr_bot`) and two in the logic (`second_tx_with_hdr` and
-`valid_l_without_reset`).
+(`dummy_ring_on_hr_bot`) and three in the logic (`second_tx_with_hdr`,
+`valid_l_without_reset` and `no_plate_precharge`, the last caught by `frame_memory_hg`).
+The rows of the hold-and-read path, and their first figures on the signed-off channel, are
+in the notes on the hold-and-read path under `doc/notes`.
 
 The user guide is the datasheet, `doc/datasheet.rst`: pins, sequence and timing, trim,
 results and the main curves. `make datasheet` rebuilds its tables and plots from the runs in
 `build/signoff` (or `RUNS=...`) and the model's records in `build/model`.
 
-Three records are kept outside CI: the model's long records (`make model-records`, results in
+Four records are kept outside CI: the model's long records (`make model-records`, results in
 the model notes under `doc/notes`), the crossing corners (`make crossings`, results in the
-crossing notes under `doc/`) and a 300-sample offset run (`make offset300` in the offset
-notes). The 300-sample run gave 2.05 mV (HG) and 1.58 mV (LG) of sigma on an earlier state of
-the channel.
+crossing notes under `doc/`), a 300-sample offset run (`make offset300` in the offset notes)
+and the LG slope from 2 to 150 ke- through the HG clip at each corner (`make lg-slope`, in
+`build/lg_slope.txt`). The crossings were not run again on this channel.
 
 ![One frame at tt with a 20 ke- packet](doc/frame_tt.png)
 
