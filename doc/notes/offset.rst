@@ -101,3 +101,34 @@ drawn: the junctions of the wide sampling gate on each top plate, the read gates
 and channels, and the bottom-plate switch. Narrower sampling and read gates would cut C_par
 without touching the drawn cells, within the limits that set their widths (tracking at ss
 and -20 C, and the damping of the read loop).
+
+Channel with the repaired read path
+-----------------------------------
+
+``make offset300 OFFSET300_JOBS=6`` was run again on commit 2149815, with the x-side read
+gate closing before autozero opens, the m-side dummies, the read path off the supply and
+vref at 1.22 V (tt, extracted core, all 300 samples finished). The rows give 0.806 mV (HG)
+and 0.796 mV (LG) of sigma. X0 minus vref alone has 0.796 mV, so the amplifier now carries
+almost the whole offset. A least-squares fit of each output over X0 and the held reset level
+of its pair, made by a short script over the printed figures of the 300 runs and not kept,
+gives
+
+    hg_offset = 1.00 (X0 - vref) + 0.0013 (V_R - mean V_R) + const
+    lg_offset = 0.98 (X0 - vref) + 0.0087 (V_R - mean V_R) + const
+
+with a residual sigma of 0.11 and 0.10 mV. With 6.7 mV (HG) and 5.7 mV (LG) of sigma on V_R,
+the column level now adds 0.009 mV (HG) and 0.049 mV (LG) of sigma, against 1.8 and 1.3 mV
+before.
+
+================ =========== ===========
+Figure           Sigma       Mean
+                 300 samples 300 samples
+================ =========== ===========
+hg_offset_mv     0.806       -0.88
+lg_offset_mv     0.796       0.12
+x0_offset_mv     0.796       0.05
+hg_sample_mv     0.099       4.24
+hg_stack_mv      0.138       -5.17
+lg_sample_mv     0.092       5.83
+lg_stack_mv      0.112       -5.73
+================ =========== ===========

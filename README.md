@@ -126,7 +126,7 @@ results and the main curves. `make datasheet` rebuilds its tables and plots from
 
 Four records are kept outside CI: the model's long records (`make model-records`, results in
 the model notes under `doc/notes`), the crossing corners (`make crossings`, results in the
-crossing notes under `doc/`), a 300-sample offset run (`make offset300` in the offset notes)
+crossing notes under `doc/`), a 300-sample offset run (`make offset300` in the offset notes, 0.81 mV HG and 0.80 mV LG of sigma on this channel)
 and the LG slope from 2 to 150 ke- through the HG clip at each corner (`make lg-slope`, in
 `build/lg_slope.txt`). The crossings were not run again on this channel.
 
