@@ -136,8 +136,9 @@ the first frame. The extracted array coupled those swings into the held reset pa
 bottom-plate tracks and more through the stubs. The tracks are now separated by vss lines
 on met3 and met4, which brings the track couplings under 1.5 fF and the first-frame error to
 1.3 mV (scratch gain testbench at tt, extracted). The rest is between neighbouring columns
-of the array. The trim procedure now runs a dark frame before its two flat fields, because
-its fields of 5 and 25 ke- give LG differences of only 6 and 30 mV.
+of the array. The trim procedure then ran a dark frame before its two flat fields, because
+its fields of 5 and 25 ke- give LG differences of only 6 and 30 mV. Since the plate precharge
+the first frame reads like every other, and the trim runs no dark frame.
 
 Gain ratio moved by the drawn HDR node
 --------------------------------------

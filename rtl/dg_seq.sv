@@ -72,9 +72,7 @@ module dg_seq (
   localparam int FinalAzRise  = ReadLowFall + 1;
 
   // plate precharge, every plate at the start of the frame and the HG plates before the LG read
-  localparam int FramePrechargeFall = PrechargeFirst + PrechargeTicks;
   localparam int HighPrechargeFirst = SecondAzRise;
-  localparam int HighPrechargeFall  = HighPrechargeFirst + PrechargeTicks;
 
   localparam int CountBits = $clog2(FrameTicks);
 
@@ -108,20 +106,12 @@ module dg_seq (
   // plates. The HG plates are precharged again after the HG read, so that the nets that
   // carried the HG signal are back at their level of the LG reset sample when the LG pair is
   // read. Bottom plates open one tick before top plates, as in a sample.
-  function automatic logic frame_precharge_bottom(input logic [CountBits-1:0] tick);
-    frame_precharge_bottom = in_window(tick, PrechargeFirst, FramePrechargeFall - 1);
+  function automatic logic precharge_bottom(input logic [CountBits-1:0] tick, input int first);
+    precharge_bottom = in_window(tick, first, first + PrechargeTicks - 1);
   endfunction
 
-  function automatic logic frame_precharge_top(input logic [CountBits-1:0] tick);
-    frame_precharge_top = in_window(tick, PrechargeFirst, FramePrechargeFall);
-  endfunction
-
-  function automatic logic high_precharge_bottom(input logic [CountBits-1:0] tick);
-    high_precharge_bottom = in_window(tick, HighPrechargeFirst, HighPrechargeFall - 1);
-  endfunction
-
-  function automatic logic high_precharge_top(input logic [CountBits-1:0] tick);
-    high_precharge_top = in_window(tick, HighPrechargeFirst, HighPrechargeFall);
+  function automatic logic precharge_top(input logic [CountBits-1:0] tick, input int first);
+    precharge_top = in_window(tick, first, first + PrechargeTicks);
   endfunction
 
   // Advance the frame counter
@@ -205,21 +195,25 @@ module dg_seq (
       tx      <= in_window(next_count, FirstTxRise, FirstTxFall)
                  || in_window(next_count, SecondTxRise, SecondTxFall);
       b_lr    <= bottom_window(next_count, LgResetStep + 1, HgResetStep)
-                 || frame_precharge_bottom(next_count);
+                 || precharge_bottom(next_count, PrechargeFirst);
       s_lr    <= top_window(next_count, LgResetStep + 1, HgResetStep)
-                 || frame_precharge_top(next_count);
+                 || precharge_top(next_count, PrechargeFirst);
       b_hr    <= bottom_window(next_count, HgResetStep + 1, HgSignalStep)
-                 || frame_precharge_bottom(next_count) || high_precharge_bottom(next_count);
+                 || precharge_bottom(next_count, PrechargeFirst)
+                 || precharge_bottom(next_count, HighPrechargeFirst);
       s_hr    <= top_window(next_count, HgResetStep + 1, HgSignalStep)
-                 || frame_precharge_top(next_count) || high_precharge_top(next_count);
+                 || precharge_top(next_count, PrechargeFirst)
+                 || precharge_top(next_count, HighPrechargeFirst);
       b_hs    <= bottom_window(next_count, HgSignalStep + 1, LgSignalStep)
-                 || frame_precharge_bottom(next_count) || high_precharge_bottom(next_count);
+                 || precharge_bottom(next_count, PrechargeFirst)
+                 || precharge_bottom(next_count, HighPrechargeFirst);
       s_hs    <= top_window(next_count, HgSignalStep + 1, LgSignalStep)
-                 || frame_precharge_top(next_count) || high_precharge_top(next_count);
+                 || precharge_top(next_count, PrechargeFirst)
+                 || precharge_top(next_count, HighPrechargeFirst);
       b_ls    <= bottom_window(next_count, LgSignalStep + 1, ReadStep)
-                 || frame_precharge_bottom(next_count);
+                 || precharge_bottom(next_count, PrechargeFirst);
       s_ls    <= top_window(next_count, LgSignalStep + 1, ReadStep)
-                 || frame_precharge_top(next_count);
+                 || precharge_top(next_count, PrechargeFirst);
       az      <= !in_window(next_count, FirstAzFall, SecondAzRise)
                  && !in_window(next_count, SecondAzFall, FinalAzRise);
       rx_h    <= in_window(next_count, FirstAzFall - 1, ReadHighFall);
