@@ -104,7 +104,9 @@ ended in SIGNOFF PASS and `signoff/dualgain.toml` in SIGNOFF OPEN: every row was
 14 (tt) and 18 (ff). The run before it, on the same channel with vref at 1.3 V, took 1277 s
 and about 7,600 s summed over the testbenches (11,100 s in the run above); it missed
 `lg_full_scale` (471 ke-) and `lg_top` (-1.83 %) at ff and 1.71 V, which set vref at 1.22 V.
-CI prints the seconds of each testbench at its end. "Extracted core" means the whole-channel
+A last run on commit 109eecc, whose sequencer only folds its precharge windows into two
+functions, gave the same figures in 1719 s and 9,900 s summed over the testbenches, with the
+same verdicts. CI prints the seconds of each testbench at its end. "Extracted core" means the whole-channel
 testbenches with dg_pixel, dg_trim_caps and dg_sh_caps from their extracted layouts
 (capacitance only) and the other cells from their schematics. "Extracted" means the drawn
 cells alone, with DRC clean in KLayout and Magic and LVS matched. signoff's own table calls
