@@ -53,7 +53,7 @@ XM10 sink_p mirror vss vss sky130_fd_pr__nfet_01v8 W=24 L=3 ad=6.96 as=6.96 pd=4
 * compensation
 * The pair's larger gm would raise the unity-gain frequency towards the mirror pole. About
 * 2.3 pF on out brings it back to 4 to 6 MHz in the autozero phase.
-XCc out vss sky130_fd_pr__cap_mim_m3_1 W=34 L=34 MF=1 $ 2.3 pF, phase margin above 65 deg at every corner
+XCc out vss sky130_fd_pr__cap_mim_m3_1 W=34 L=34 MF=1 $ 2.3 pF, phase margin above 65 deg at every corner with 1 pF on out
 
 .ends dg_cds_ota
 

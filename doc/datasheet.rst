@@ -53,7 +53,9 @@ The channel (``cells/dg_channel.sp``) has the following pins.
    * - out
      - output
      - analog
-     - CDS output. It drives the next stage's sampling input of up to 1 pF.
+     - CDS output. It drives the next stage's sampling input of up to 1 pF. The
+       ``cds_stability`` row is judged with 1 pF on out. With out unloaded, the autozero
+       loop's phase margin falls below 60 deg at ss.
    * - vref
      - input
      - reference
@@ -211,8 +213,15 @@ and it grows with the packet. X0 is vref plus the amplifier's offset, and there 
 trim, so take the offset of each gain from a dark frame and subtract it. For back-to-back
 frames, start a frame every 11.4 us or more.
 
-An HG read beyond about 34 ke- is clipped, and you then use the LG result. The LG read
-stays linear up to the full scale of the ``lg_full_scale`` row.
+The HG range is the swing of SN from its reset level at vdd down to the photodiode's stop at
+0.8 V, so it falls with the supply and also moves with the MIM corner. An HG read beyond the
+range is clipped, and you then use the LG result. At 1.8 V, take the HG result up to about
+34 ke-. The model's HG transfer at tt and 1.8 V bends at 41 ke- (see Transfer curves on the
+model below, and the Records section of the channel model notes). At 1.71 V the HG range is
+smaller, and with fast transistors at 85 C an HG read is already clipped below 34 ke-. Place
+the packet at which you change from the HG to the LG result below the HG range at the lowest
+supply of your system. The LG read stays linear up to the full scale of the
+``lg_full_scale`` row.
 
 Every frame starts by precharging the hold capacitors while the column sits at its reset
 level, so the first frame after power-up reads like the rest.

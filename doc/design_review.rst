@@ -47,8 +47,8 @@ last column names the row or testbench that now covers it. Rows whose name start
    * - F5
      - A packet above 34 ke- at ss and -20 C: the HG read clips and the OTA rails.
      - Minor
-     - The HG range is 34 ke-, larger HG reads are clipped, and the OTA recovers in the next az,
-       which lasts 1.0 us so that it does at ss and -20 C with 2.3 pF on out.
+     - HG reads beyond the HG range are clipped, and the OTA recovers in the next az, which
+       lasts 1.0 us so that it does at ss and -20 C with 2.3 pF on out.
      - The 400 ke- frame of the chain testbench, whose LG slope sets ``function_tt`` and
        ``function``.
    * - F6
@@ -279,3 +279,8 @@ last column names the row or testbench that now covers it. Rows whose name start
        1.1 to 1.0 um and C_HDR0 from 3.7 to 3.85 um, so c_sn is 7.11 fF at ss and the trim
        picks codes 11 (ss), 14 (tt) and 18 (ff).
      - ``c_sn`` on the drawn pixel and the trim at every corner.
+   * - DS1
+     - Phase margin and HG clip point stated without their conditions.
+     - Minor
+     - Margin given with 1 pF on out, clip point at 1.8 V.
+     - ``cds_stability`` with 1 pF on out. No run at 1.71 V and ff.
